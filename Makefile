@@ -1,0 +1,67 @@
+# tonpump: build the sequencer's views, run the macro, run the tests.
+#
+#   make run    simulate the macro at typical (code 2.0 V) and plot VOUT from PD falling: build/run/vout.png
+#   make test   pytest, then signoff's whole run, then the pending list and the missed test cases
+#
+# PDK_ROOT comes from the environment (/opt/pdk on the project's machines).
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+LIB_TYP    := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SPICE:= $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON     ?= python3
+CONFIG     := signoff/tonpump.toml
+RTL        := rtl/tonpump_seq.sv
+SEQ_PORTS  := clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl run test pytest signoff pending clean
+
+all: rtl
+
+# The sequencer as d_cosim runs it (Icarus) and as transistors (a Yosys synthesis to sg13g2_stdcell, each cell
+# in its own SPICE port order). Both are build products, never committed.
+rtl: build/rtl/tonpump_seq_cosim.vvp build/rtl/tonpump_seq_cells.spice
+
+build/rtl/tonpump_seq_cosim.vvp: $(RTL) rtl/tonpump_seq_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/tonpump_seq_syn.v: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/synth.log -p "read_liberty -lib $(LIB_TYP); read_verilog -sv $(RTL); \
+	  synth -top tonpump_seq -flatten; dfflibmap -liberty $(LIB_TYP); abc -liberty $(LIB_TYP); \
+	  opt_merge -share_all; opt_clean; hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  tee -o build/rtl/synth_stat.txt stat -liberty $(LIB_TYP); write_verilog -noattr -noexpr $@"
+
+build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_syn.v tonpump/v2spice.py
+	$(PYTHON) -m tonpump.v2spice $< $(CELLS_SPICE) tonpump_seq_cells $(SEQ_PORTS) > $@.tmp && mv $@.tmp $@
+
+run: rtl
+	signoff sim $(CONFIG) setpoint --corner typ --at code=5 | tee build/run.log
+	$(PYTHON) -m tonpump.plot build/signoff/tonpump.sim.setpoint/spec/setpoint/typ/setpoint.raw build/run/vout.png
+	@echo "plot: build/run/vout.png"
+
+# The project's own test cases: a failing case is listed as missed and does not stop the run; a run that could
+# not execute (collection error, crash, no test) does.
+pytest:
+	@mkdir -p build/test
+	$(PYTHON) -m pytest -q -rf --junitxml=build/test/pytest.xml tests; rc=$$?; \
+	  if [ $$rc -ne 0 ] && [ $$rc -ne 1 ]; then echo "pytest could not run (exit $$rc)"; exit $$rc; fi
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+test: rtl pytest
+	signoff run $(CONFIG); rc=$$?; \
+	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
+	  $(PYTHON) -m tonpump.missed build/test/pytest.xml || rc=1; \
+	  exit $$rc
+
+clean:
+	rm -rf build

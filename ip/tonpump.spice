@@ -1,0 +1,53 @@
+* tonpump: regulated five-stage Dickson charge pump, the whole macro (the top; not a listed cell).
+*
+* Decks .include this file and build/rtl/tonpump_seq_cells.spice (made by `make rtl`); signoff supplies the
+* leaves (schematics, or extracted once drawn) and the kit's standard cells.
+*
+* The loop: the comparator compares the divided output TAP with REFF (VREF through a replica of the tap's
+* source) at each rising CKC edge; clkgen takes EN = RUN and not ABOVE at the falling CLK edge and, if set, gives
+* one pump cycle (P1 in that CLK-low half, P2 in the next CLK-high half). The sequencer (d_cosim, Icarus) parks
+* the output in PD, releases PARK and RUN together after PD falls, and raises READY 32 cycles after the first
+* ABOVE. Its standard cells also stand here as transistors on VDD (inputs shared, outputs unloaded), so that
+* their current is in every supply figure: d_cosim itself draws nothing (design review, R1).
+*
+* Each block takes VDD through a zero-volt current probe (VI_*), for the per-block supply currents of R6.
+* Ports as the plan's table: VDD VSS CLK VREF PD CODE2 CODE1 CODE0 VOUT READY.
+
+.subckt tonpump VDD VSS CLK VREF PD CODE2 CODE1 CODE0 VOUT READY
+
+* ---- the sequencer: RTL through d_cosim, bridged at {vdd} (10 ps in, 100 ps out: no default 1 ns delays) ----
+.model seq_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model seq_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
++ t_rise=100p t_fall=100p
+.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tonpump_seq_cosim.vvp"]
+Aseq_in [CLK PD ABOVE CODE2 CODE1 CODE0] [d_clk d_pd d_above d_code2 d_code1 d_code0] seq_a2d
+Aseq [d_clk d_pd d_above d_code2 d_code1 d_code0]
++ [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready] seq_cosim
+Aseq_out [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready]
++ [PARK RUN SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 READY] seq_d2a
+* its standard cells as transistors, for their current (outputs left unloaded)
+Xseqcells CLK PD ABOVE CODE2 CODE1 CODE0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
++ c_sel0 c_ready VDD_SEQ VSS tonpump_seq_cells
+VI_seq VDD VDD_SEQ 0
+
+* ---- clock generation and drivers ----
+Xclkgen CLK RUN ABOVE CKC P1 P2 VDD_CLKGEN VSS tonpump_clkgen
+VI_clkgen VDD VDD_CLKGEN 0
+Xclkdrv P1 P2 PHI1 PHI2 VDD_CLKDRV VSS tonpump_clkdrv
+VI_clkdrv VDD VDD_CLKDRV 0
+
+* ---- the pump, its diodes' substrate PNPs, and the reservoir ----
+Xpump PHI1 PHI2 VOUT N1 N2 N3 N4 N5 VDD_PUMP VSS tonpump_pump
+VI_pump VDD VDD_PUMP 0
+Xpumpsub VDD_PUMP N1 N2 N3 N4 N5 VOUT VSS tonpump_pumpsub
+Xreservoir VOUT VSS tonpump_reservoir
+
+* ---- feedback: park switch and divider feed, divider DAC, comparator ----
+Xpark PARK VOUT STRTOP VDD_PARK VSS tonpump_park
+VI_park VDD VDD_PARK 0
+Xdac STRTOP VREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP REFF VDD_DAC VSS tonpump_dac
+VI_dac VDD VDD_DAC 0
+Xcomp TAP REFF CKC ABOVE VDD_COMP VSS tonpump_comp
+VI_comp VDD VDD_COMP 0
+
+.ends tonpump
