@@ -1,14 +1,14 @@
 * tonpump: regulated five-stage Dickson charge pump, the whole macro (the top; not a listed cell).
 *
-* Decks .include this file and build/rtl/tonpump_seq_cells.spice (made by `make rtl`); signoff supplies the
-* leaves (schematics, or extracted once drawn) and the kit's standard cells.
+* Decks .include this file (and, for the sequencer's cells, build/rtl/tonpump_seq_cells.spice, made by
+* `make rtl`); signoff supplies the leaves (schematics, or extracted once drawn) and the kit's standard cells.
 *
 * The loop: the comparator compares the divided output TAP with REFF (VREF through a replica of the tap's
 * source) at each rising CKC edge; clkgen takes EN = RUN and not ABOVE at the falling CLK edge and, if set, gives
 * one pump cycle (P1 in that CLK-low half, P2 in the next CLK-high half). The sequencer (d_cosim, Icarus) parks
 * the output in PD, releases PARK and RUN together after PD falls, and raises READY 32 cycles after the first
-* ABOVE. Its standard cells also stand here as transistors on VDD (inputs shared, outputs unloaded), so that
-* their current is in every supply figure: d_cosim itself draws nothing (design review, R1).
+* ABOVE. d_cosim draws nothing from VDD: the setpoint and powerdown decks add the sequencer's standard cells as
+* transistors on the measured VDD, fed from CLK, PD, CODE and the inner net ABOVE, outputs unloaded (R1).
 *
 * Each block takes VDD through a zero-volt current probe (VI_*), for the per-block supply currents of R6.
 * Ports as the plan's table: VDD VSS CLK VREF PD CODE2 CODE1 CODE0 VOUT READY.
@@ -25,10 +25,6 @@ Aseq [d_clk d_pd d_above d_code2 d_code1 d_code0]
 + [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready] seq_cosim
 Aseq_out [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready]
 + [PARK RUN SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 READY] seq_d2a
-* its standard cells as transistors, for their current (outputs left unloaded)
-Xseqcells CLK PD ABOVE CODE2 CODE1 CODE0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
-+ c_sel0 c_ready VDD_SEQ VSS tonpump_seq_cells
-VI_seq VDD VDD_SEQ 0
 
 * ---- clock generation and drivers ----
 Xclkgen CLK RUN ABOVE CKC P1 P2 VDD_CLKGEN VSS tonpump_clkgen

@@ -1,0 +1,37 @@
+tonpump wakeup: the whole macro from PD falling at code 2.0 V, until the cycle-averaged output stays in 2 %
+* Row: wakeup (t_wake, us). The deck writes wakeup.raw; `python3 -m tonpump.measure wakeup` (signoff's post)
+* prints t_wake: from PD falling to the start of the first regulation cycle after which every cycle-averaged
+* VOUT lies within 2 % of the final value (the mean of the last 10 us), and vfinal (V).
+* The sequencer acts through d_cosim; its standard cells are not needed here (no current figure).
+.param code=5 iload=1u
+.include $ROOT/ip/tonpump.spice
+
+Vdd vdd 0 {vdd}
+* 10 MHz, 50 %, 1 ns edges; PD high from t = 0 (every latch starts cleared), falling at 1 us
+Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Vref vref 0 0.6
+Vcode2 code2 0 {vdd*floor(code/4)}
+Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+* the switch gates: 20 pF and the load current
+Cgate vout 0 20p
+Iload vout 0 {iload}
+
+.option method=gear reltol=1e-4
+.tran 5n 45u
+.control
+save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)
+run
+let vout = v(vout)
+let clk = v(clk)
+let phi1 = v(xdut.phi1)
+let ready = v(ready)
+let pd = v(pd)
+write wakeup.raw vout clk phi1 ready pd
+meas tran t_ready_us when v(ready)=0.6 rise=1
+let t_ready_us = t_ready_us*1e6
+echo "t_ready_us = $&t_ready_us"
+.endc
+.end

@@ -1,0 +1,72 @@
+* tonpump_dac: the feedback divider. An rhigh string of 4.4 MOhm from STRTOP to VSS, tapped at fraction
+* 0.6 / (1.5 + 0.1 k) for code k, so TAP = 0.6 V when VOUT = 1.5 + 0.1 k V; a one-hot transmission-gate mux
+* passes tap k to TAP. REFF is VREF through a replica of the tap's source (design review, R4): an rhigh of
+* 0.95 MOhm, the middle of the tap's Thevenin resistance over the codes (0.87 to 1.06 MOhm), and one on-state
+* gate of the mux's size; TAP and REFF carry equal caps, so the comparator's kickback is common-mode.
+* STRTOP is fed from VOUT by the park block and sits at 0 V in power-down: the highest tap is then 0 V, and while
+* running 0.4 x VOUT <= 0.94 V, within the lv class for the mux.
+* Every segment is its own instance (w = 0.5 um, weff 0.46 um: 2957 ohm/um at 1360 ohm/sq), never m, so that each
+* draws its own mismatch. Lengths: R / 2957 ohm/um less the two 160 ohm end resistances of the kit model.
+.subckt tonpump_dac STRTOP VREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP REFF VDD VSS
+.param rpu={1360/0.46e-6} rend=320
+* bottom segment, VSS to tap 7 (fraction 0.2727): 1.2 MOhm
+XRB T7 VSS VSS rhigh w=0.5u l={(1.2e6-rend)/rpu}
+* between taps: 57 to 110 kOhm, one step of 0.1 V at the output each
+XR76 T6 T7 VSS rhigh w=0.5u l={(57143-rend)/rpu}
+XR65 T5 T6 VSS rhigh w=0.5u l={(62857-rend)/rpu}
+XR54 T4 T5 VSS rhigh w=0.5u l={(69474-rend)/rpu}
+XR43 T3 T4 VSS rhigh w=0.5u l={(77193-rend)/rpu}
+XR32 T2 T3 VSS rhigh w=0.5u l={(86275-rend)/rpu}
+XR21 T1 T2 VSS rhigh w=0.5u l={(97059-rend)/rpu}
+XR10 T0 T1 VSS rhigh w=0.5u l={(110000-rend)/rpu}
+* top, tap 0 to STRTOP (fraction 0.6): 2.64 MOhm in two equal halves
+XRTA TM T0 VSS rhigh w=0.5u l={(1.32e6-rend)/rpu}
+XRTB STRTOP TM VSS rhigh w=0.5u l={(1.32e6-rend)/rpu}
+
+* ---- one-hot mux: a transmission gate a tap. 1 um long: an off gate's leakage (7 of them, up to 0.3 V across,
+* fast 85 C) times the tap's 1 MOhm must stay well under 1 mV; the on-resistance (~20 kOhm) is in series with
+* the comparator's gate only, and its replica is on REFF
+XI0P SB0 SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI0N SB0 SEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG0N T0 SEL0 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG0P T0 SB0 TAP VDD sg13_lv_pmos w=0.5u l=1u
+XI1P SB1 SEL1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI1N SB1 SEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG1N T1 SEL1 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG1P T1 SB1 TAP VDD sg13_lv_pmos w=0.5u l=1u
+XI2P SB2 SEL2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI2N SB2 SEL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG2N T2 SEL2 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG2P T2 SB2 TAP VDD sg13_lv_pmos w=0.5u l=1u
+XI3P SB3 SEL3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI3N SB3 SEL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG3N T3 SEL3 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG3P T3 SB3 TAP VDD sg13_lv_pmos w=0.5u l=1u
+XI4P SB4 SEL4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI4N SB4 SEL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG4N T4 SEL4 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG4P T4 SB4 TAP VDD sg13_lv_pmos w=0.5u l=1u
+XI5P SB5 SEL5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI5N SB5 SEL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG5N T5 SEL5 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG5P T5 SB5 TAP VDD sg13_lv_pmos w=0.5u l=1u
+XI6P SB6 SEL6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI6N SB6 SEL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG6N T6 SEL6 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG6P T6 SB6 TAP VDD sg13_lv_pmos w=0.5u l=1u
+XI7P SB7 SEL7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XI7N SB7 SEL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XG7N T7 SEL7 TAP VSS sg13_lv_nmos w=0.5u l=1u
+XG7P T7 SB7 TAP VDD sg13_lv_pmos w=0.5u l=1u
+
+* ---- REFF: VREF through the tap's replica source ----
+* 0.95 MOhm of rhigh, the middle of the tap's 0.87 to 1.06 MOhm
+XRR VREF RR VSS rhigh w=0.5u l={(0.95e6-rend)/rpu}
+* one transmission gate of the mux's size, held on
+XGRN RR VDD REFF VSS sg13_lv_nmos w=0.5u l=1u
+XGRP RR VSS REFF VDD sg13_lv_pmos w=0.5u l=1u
+* equal caps on TAP and REFF: 150 fF (10 um square) gives 0.16 us with 1.06 MOhm, inside the 0.2 us budget,
+* and holds a 3 to 6 fC kick to ~30 mV of common mode
+XCT TAP VSS cap_cmim w=10u l=10u
+XCR REFF VSS cap_cmim w=10u l=10u
+.ends tonpump_dac
