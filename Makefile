@@ -1,6 +1,7 @@
 # tonpump: build the sequencer's views, run the macro, run the tests.
 #
-#   make run    simulate the macro at typical (code 2.0 V) and plot VOUT from PD falling: build/run/vout.png
+#   make run    simulate the macro at typical (the wakeup deck, code 2.0 V) and plot VOUT from PD falling:
+#               build/run/vout.png
 #   make test   pytest, then signoff's whole run, then the pending list and the missed test cases
 #
 # PDK_ROOT comes from the environment (/opt/pdk on the project's machines).
@@ -39,9 +40,10 @@ build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_syn.v tonpump/v2spice.p
 	$(PYTHON) -m tonpump.v2spice $< $(CELLS_SPICE) tonpump_seq_cells $(SEQ_PORTS) > $@.tmp && mv $@.tmp $@
 
 run: rtl
-	signoff sim $(CONFIG) setpoint --corner typ --at code=5 | tee build/run.log
-	$(PYTHON) -m tonpump.plot build/signoff/tonpump.sim.setpoint/spec/setpoint/typ/setpoint.raw build/run/vout.png
-	@echo "plot: build/run/vout.png"
+	@mkdir -p build/run
+	set -o pipefail; signoff sim $(CONFIG) wakeup --corner typ | tee build/run/run.log
+	$(PYTHON) -m tonpump.plot $$(ls build/signoff/tonpump.sim.wakeup/spec/wakeup/typ*/wakeup.raw | head -n 1) \
+	  build/run/vout.png "tonpump: VOUT from PD falling, typ, code 2.0 V (make run)"
 
 # The project's own test cases: a failing case is listed as missed and does not stop the run; a run that could
 # not execute (collection error, crash, no test) does.

@@ -1,12 +1,12 @@
 tonpump setpoint: the whole macro regulating from PD falling; figures over whole regulation cycles after READY
-* Rows: vout_1v5, vout_2v2, vout_2v2_2ua, ripple, idd (code 5, typ); stretch efficiency, ripple_50mv.
-* The deck writes setpoint.raw; `python3 -m tonpump.measure setpoint` (signoff's post) prints vavg (V),
-* ripple_pp (mV), idd (uA, the sequencer's cells included), efficiency (%), and the regulation cycles it used.
-* Also printed here (design review): vmax_after_wake (max VOUT after READY, V; R2: below target + 5 %),
-* vout_at_ready (V; R2: READY only after VOUT has reached 98 % of target) and each block's supply current
-* over the last 10 us (R6; uA).
+* Rows: vout_1v5, vout_2v2, vout_2v2_2ua, ripple, idd (code 5, typ); stretch efficiency, ripple_50mv; the
+* project's regulation_typ. The deck writes setpoint.raw; `python3 -m tonpump.measure setpoint` (signoff's post)
+* prints vavg (V), ripple_pp (mV), idd (uA, the sequencer's cells included), efficiency (%) and the number of
+* whole regulation cycles it used (at least 10, or the run fails).
+* Also printed here for the design review: vmax_wake (max VOUT from PD falling to the end, V; R2: below target
+* + 5 %), vout_at_ready (V; R2: READY only after VOUT has reached 98 % of target) and each block's supply current
+* from READY to the end (R6; uA).
 .param code=5 iload=1u
-.param vtarget={1.5 + 0.1*code}
 .include $ROOT/ip/tonpump.spice
 .include $ROOT/build/rtl/tonpump_seq_cells.spice
 
@@ -19,15 +19,20 @@ Vcode2 code2 0 {vdd*floor(code/4)}
 Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+* the sequencer's standard cells as transistors on the measured VDD (R1): the same CLK, PD, CODE and the macro's
+* inner ABOVE net, outputs unloaded; d_cosim, which drives the macro, draws nothing
+Xseqcells clk pd xdut.above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
++ c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
+Vi_seq vdd vdd_seq 0
 * the switch gates: 20 pF and the load current (through a zero-volt probe)
 Cgate vout 0 20p
 Vload vout vl 0
 Iload vl 0 {iload}
 
-.option method=gear reltol=1e-4
-.tran 1n 40u
+.option method=gear reltol=1e-4 rshunt=1e12
+.tran 5n 60u
 .control
-save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(xdut.vi_seq) i(xdut.vi_clkgen)
+save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(vi_seq) i(xdut.vi_clkgen)
 + i(xdut.vi_clkdrv) i(xdut.vi_pump) i(xdut.vi_park) i(xdut.vi_dac) i(xdut.vi_comp)
 run
 let vout = v(vout)
@@ -40,14 +45,29 @@ let iload = i(vload)
 write setpoint.raw vout clk phi1 ready pd ivdd iload
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran vout_at_ready find v(vout) when v(ready)=0.6 rise=1
-meas tran vmax_after_wake max v(vout) from=t_ready to=40u
-let i_seq = -1e6*mean(i(xdut.vi_seq)[length(time)-1000:length(time)-1])
-meas tran i_seq_ua avg i(xdut.vi_seq) from=30u to=40u
-meas tran i_clkgen_ua avg i(xdut.vi_clkgen) from=30u to=40u
-meas tran i_clkdrv_ua avg i(xdut.vi_clkdrv) from=30u to=40u
-meas tran i_pump_ua avg i(xdut.vi_pump) from=30u to=40u
-meas tran i_park_ua avg i(xdut.vi_park) from=30u to=40u
-meas tran i_dac_ua avg i(xdut.vi_dac) from=30u to=40u
-meas tran i_comp_ua avg i(xdut.vi_comp) from=30u to=40u
+meas tran vmax_wake max v(vout) from=1u to=60u
+meas tran i_seq avg i(vi_seq) from=t_ready to=60u
+meas tran i_clkgen avg i(xdut.vi_clkgen) from=t_ready to=60u
+meas tran i_clkdrv avg i(xdut.vi_clkdrv) from=t_ready to=60u
+meas tran i_pump avg i(xdut.vi_pump) from=t_ready to=60u
+meas tran i_park avg i(xdut.vi_park) from=t_ready to=60u
+meas tran i_dac avg i(xdut.vi_dac) from=t_ready to=60u
+meas tran i_comp avg i(xdut.vi_comp) from=t_ready to=60u
+let t_ready_us = 1e6*t_ready
+let i_seq_ua = 1e6*i_seq
+let i_clkgen_ua = 1e6*i_clkgen
+let i_clkdrv_ua = 1e6*i_clkdrv
+let i_pump_ua = 1e6*i_pump
+let i_park_ua = 1e6*i_park
+let i_dac_ua = 1e6*i_dac
+let i_comp_ua = 1e6*i_comp
+echo "t_ready_us = $&t_ready_us"
+echo "i_seq_ua = $&i_seq_ua"
+echo "i_clkgen_ua = $&i_clkgen_ua"
+echo "i_clkdrv_ua = $&i_clkdrv_ua"
+echo "i_pump_ua = $&i_pump_ua"
+echo "i_park_ua = $&i_park_ua"
+echo "i_dac_ua = $&i_dac_ua"
+echo "i_comp_ua = $&i_comp_ua"
 .endc
 .end

@@ -19,7 +19,7 @@ Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 Cgate vout 0 20p
 Iload vout 0 {iload}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 5n 45u
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)

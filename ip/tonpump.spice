@@ -46,4 +46,11 @@ VI_dac VDD VDD_DAC 0
 Xcomp TAP REFF CKC ABOVE VDD_COMP VSS tonpump_comp
 VI_comp VDD VDD_COMP 0
 
+* ---- wire loads of the long nets, until the core is drawn ----
+* wire load: VOUT from the pump's output diode to the reservoir, the park switch and the port, ~300 um of Metal4
+CWVOUT VOUT VSS 50f
+* wire load: each clock line from its driver to the pump's bottom plates, ~200 um of Metal3
+CWPHI1 PHI1 VSS 30f
+CWPHI2 PHI2 VSS 30f
+
 .ends tonpump

@@ -25,7 +25,8 @@ XRTB STRTOP TM VSS rhigh w=0.5u l={(1.32e6-rend)/rpu}
 
 * ---- one-hot mux: a transmission gate a tap. 1 um long: an off gate's leakage (7 of them, up to 0.3 V across,
 * fast 85 C) times the tap's 1 MOhm must stay well under 1 mV; the on-resistance (~20 kOhm) is in series with
-* the comparator's gate only, and its replica is on REFF
+* the comparator's gate only, and its replica is on REFF. Each SEL's inverter (minimum devices) drives one
+* gate pair of ~1 fF, so its complement settles in well under a ns
 XI0P SB0 SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI0N SB0 SEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XG0N T0 SEL0 TAP VSS sg13_lv_nmos w=0.5u l=1u

@@ -50,10 +50,12 @@ class Raw:
     data: dict[str, np.ndarray]
 
     def __getitem__(self, name: str) -> np.ndarray:
+        # ngspice writes a node's voltage as v(node): a deck's vector `vout` may come out as v(vout)
         key = name.lower()
-        if key not in self.data:
-            raise MeasureError(f"node {name} is not in the raw file (it has: {', '.join(self.names)})")
-        return self.data[key]
+        for candidate in (key, f"v({key})"):
+            if candidate in self.data:
+                return self.data[candidate]
+        raise MeasureError(f"node {name} is not in the raw file (it has: {', '.join(self.names)})")
 
     @property
     def time(self) -> np.ndarray:

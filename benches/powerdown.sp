@@ -1,0 +1,39 @@
+tonpump powerdown: supply current with PD high, CLK running, the load current source removed
+* Row: idd_pd (uA; the specification states it at fast, 85 C, 1.32 V). The sequencer's standard cells stand on
+* the measured VDD as transistors (R1): their clock is gated off at its root while PD is high, so only CLK's own
+* input pin toggles. The current is taken from a transient, never from an operating point (a failed one would
+* silently become a transient and leave latches undefined): PD is high from t = 0 and the mean is over 2 to 4 us,
+* whole CLK cycles (20), after the start has settled.
+.param code=5
+.include $ROOT/ip/tonpump.spice
+.include $ROOT/build/rtl/tonpump_seq_cells.spice
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vpd pd 0 {vdd}
+Vref vref 0 0.6
+Vcode2 code2 0 {vdd*floor(code/4)}
+Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+Xseqcells clk pd xdut.above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
++ c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
+Vi_seq vdd vdd_seq 0
+* the switch gates only: no load current source in power-down
+Cgate vout 0 20p
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.tran 5n 4u
+.control
+save v(vout) i(vdd) i(vi_seq) i(xdut.vi_clkgen) i(xdut.vi_clkdrv) i(xdut.vi_pump) i(xdut.vi_park)
++ i(xdut.vi_dac) i(xdut.vi_comp)
+run
+meas tran ivdd avg i(vdd) from=2u to=4u
+meas tran iseq avg i(vi_seq) from=2u to=4u
+meas tran vout_pd avg v(vout) from=2u to=4u
+let idd_pd = -1e6*ivdd
+let i_seq_pd_ua = 1e6*iseq
+echo "idd_pd = $&idd_pd"
+echo "i_seq_pd_ua = $&i_seq_pd_ua"
+.endc
+.end
