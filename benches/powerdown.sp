@@ -22,7 +22,8 @@ Vi_seq vdd vdd_seq 0
 * the switch gates only: no load current source in power-down
 Cgate vout 0 20p
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* abstol 100 pA, vntol 10 uV: with the default 1 pA the pnpMPA of pumpsub stopped runs with "Timestep too small"
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
 .tran 5n 4u
 .control
 save v(vout) i(vdd) i(vi_seq) i(xdut.vi_clkgen) i(xdut.vi_clkdrv) i(xdut.vi_pump) i(xdut.vi_park)

@@ -29,7 +29,8 @@ Cgate vout 0 20p
 Vload vout vl 0
 Iload vl 0 {iload}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* abstol 100 pA, vntol 10 uV: with the default 1 pA the pnpMPA of pumpsub stopped runs with "Timestep too small"
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
 .tran 5n 60u
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(vi_seq) i(xdut.vi_clkgen)

@@ -19,7 +19,8 @@ Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 Cgate vout 0 20p
 Iload vout 0 {iload}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* abstol 100 pA, vntol 10 uV: with the default 1 pA the pnpMPA of pumpsub stopped runs with "Timestep too small"
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
 .tran 5n 45u
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)

@@ -15,10 +15,10 @@
 
 .subckt tonpump VDD VSS CLK VREF PD CODE2 CODE1 CODE0 VOUT READY
 
-* ---- the sequencer: RTL through d_cosim, bridged at {vdd} (10 ps in, 100 ps out: no default 1 ns delays) ----
-.model seq_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+* ---- the sequencer: RTL through d_cosim, bridged at {vdd}; 1 ns bridge delays and edges, set here (short ones crowded the analog steps at CLK edges) ----
+.model seq_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 .model seq_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
-+ t_rise=100p t_fall=100p
++ t_rise=1n t_fall=1n
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tonpump_seq_cosim.vvp"]
 Aseq_in [CLK PD ABOVE CODE2 CODE1 CODE0] [d_clk d_pd d_above d_code2 d_code1 d_code0] seq_a2d
 Aseq [d_clk d_pd d_above d_code2 d_code1 d_code0]
