@@ -7,10 +7,12 @@ clock generator (tonpump_clkgen): gating, enable, non-overlap, RUN falling (desi
 * Loads: CKC 20 fF (comparator clock), P1 and P2 5 fF (driver inputs).
 * Prints: n_edges_above (P1, P2 crossings of 10 % VDD while ABOVE = 1, k = 0..9), p_peak_above_v,
 * overlap_v (max of min(P1, P2) over the run), pattern_errors (P1 mid-low-half and P2 mid-next-high-half against
-* not ABOVE, k = 0..33), tp1_rise_ns tp1_fall_ns tp2_rise_ns tp2_fall_ns (k = 10, from the CLK edges, 50 %),
-* dead_ns (both hand-overs, 10 % to 10 %), t_off_p1_ns and t_off_p2_ns (RUN falling to the phase below 10 %),
-* n_toggle_runlow (CKC, P1, P2 crossings of 10 % and 90 % VDD while RUN is low), idd_en_ua (VDD current,
-* enabled every cycle, k = 11..18), ileak_na (VDD current with RUN low, CLK running, 5 to 6 us).
+* not ABOVE, k = 0..33), n_cycles_above0 (of the 10 cycles with ABOVE = 0, k = 10..19, those with P1 alone
+* mid-CLK-low half and P2 alone mid-next-CLK-high half), tp1_rise_ns tp1_fall_ns tp2_rise_ns tp2_fall_ns
+* (k = 10, from the CLK edges, 50 %), dead_ns (both hand-overs, 10 % to 10 %), t_off_p1_ns and t_off_p2_ns
+* (RUN falling to the phase below 10 %), n_toggle_runlow (CKC, P1, P2 crossings of 10 % and 90 % VDD while RUN
+* is low), idd_en_ua (VDD current, enabled every cycle, k = 11..18), ileak_na (VDD current with RUN low, CLK
+* running, 5 to 6 us).
 .param vdd=1.2
 
 VDD vdd 0 {vdd}
@@ -75,6 +77,23 @@ foreach e 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 1 0 0 1 1 0 1 1 1 0 0 0 0
   let k = k + 1
 end
 echo "pattern_errors = $&pattern_errors"
+* ABOVE = 0 for k = 10..19 (R2, the second half): a whole pump cycle each, P1 alone mid-CLK-low half (P1 > 90 %,
+* P2 < 10 %) and P2 alone mid-next-CLK-high half (P2 > 90 %, P1 < 10 %); prints the cycles that hold (of 10)
+let n_cycles_above0 = 0
+let k = 10
+while k < 20
+  let t1 = 175.5e-9 + 100e-9*k
+  let t2 = 225.5e-9 + 100e-9*k
+  meas tran a1 find v(p1) at=$&t1
+  meas tran a2 find v(p2) at=$&t1
+  meas tran b1 find v(p1) at=$&t2
+  meas tran b2 find v(p2) at=$&t2
+  if (a1 gt hi) & (a2 lt lo) & (b2 gt hi) & (b1 lt lo)
+    let n_cycles_above0 = n_cycles_above0 + 1
+  end
+  let k = k + 1
+end
+echo "n_cycles_above0 = $&n_cycles_above0"
 * delays in the first enabled cycle, k = 10 (CLK falls 1150.5 ns, rises 1200.5 ns, falls 1250.5 ns)
 meas tran tp1r when v(p1)=$&md rise=1 td=1150n
 meas tran tp1f when v(p1)=$&md fall=1 td=1150n

@@ -22,8 +22,11 @@ Vi_seq vdd vdd_seq 0
 * the switch gates only: no load current source in power-down
 Cgate vout 0 20p
 
-* abstol 100 pA, vntol 10 uV: with the default 1 pA the pnpMPA of pumpsub stopped runs with "Timestep too small"
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
+* abstol 100 pA, vntol 10 uV (the currents judged are 1000 times larger) and cshunt 1 fF from every node to
+* ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
+* CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
+* d_cosim bridges); see the design notes
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 .tran 5n 4u
 .control
 save v(vout) i(vdd) i(vi_seq) i(xdut.vi_clkgen) i(xdut.vi_clkdrv) i(xdut.vi_pump) i(xdut.vi_park)

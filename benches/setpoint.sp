@@ -5,10 +5,12 @@ tonpump setpoint: the whole macro regulating from PD falling; figures over whole
 * whole regulation cycles it used (at least 10, or the run fails).
 * Also printed here for the design review: vmax_wake (max VOUT from PD falling to the end, V; R2: below target
 * + 5 %), vout_at_ready (V; R2: READY only after VOUT has reached 98 % of target) and each block's supply current
-* from READY to the end (R6; uA).
+* from READY to the end (R6; uA). The run is 80 us long: at fast, code 1.5 V, a regulation cycle lasts ~6 us,
+* and the window after READY must hold at least 10 of them. At code 2.0 V (typical only; READY at ~9.4 us, a
+* cycle ~2.7 us) 50 us give ~15 cycles: that run holds the sequencer's cells and is the longest of all.
 .param code=5 iload=1u
+.param tstop={code == 5 ? 50u : 80u}
 .include $ROOT/ip/tonpump.spice
-.include $ROOT/build/rtl/tonpump_seq_cells.spice
 
 Vdd vdd 0 {vdd}
 * 10 MHz, 50 %, 1 ns edges; PD high from t = 0 (every latch starts cleared), falling at 1 us
@@ -19,22 +21,34 @@ Vcode2 code2 0 {vdd*floor(code/4)}
 Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
-* the sequencer's standard cells as transistors on the measured VDD (R1): the same CLK, PD, CODE and the macro's
-* inner ABOVE net, outputs unloaded; d_cosim, which drives the macro, draws nothing
+* the sequencer's standard cells as transistors on the measured VDD (R1), at code 2.0 V, the point of the supply-
+* current row: the same CLK, PD, CODE and the macro's inner ABOVE net, outputs unloaded; d_cosim, which drives the
+* macro, draws nothing. They change nothing the loop sees, and their ~600 transistors make a run several times
+* longer (the idd run at typ took over 40 minutes alone against 9 without them), so the other codes leave them
+* out: there the figures lack only the cells' current, leakage once READY has gated their clock (the powerdown
+* deck gives 0.40 uA at fast, 85 C), which the efficiency stretch at code 2.2 V does not count
+.if (code == 5)
+.include $ROOT/build/rtl/tonpump_seq_cells.spice
 Xseqcells clk pd xdut.above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
 + c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
+.else
+Rseq_open vdd_seq 0 1e15
+.endif
 Vi_seq vdd vdd_seq 0
 * the switch gates: 20 pF and the load current (through a zero-volt probe)
 Cgate vout 0 20p
 Vload vout vl 0
 Iload vl 0 {iload}
 
-* abstol 100 pA, vntol 10 uV: with the default 1 pA the pnpMPA of pumpsub stopped runs with "Timestep too small"
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
-.tran 5n 60u
+* abstol 100 pA, vntol 10 uV (the currents judged are 1000 times larger) and cshunt 1 fF from every node to
+* ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
+* CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
+* d_cosim bridges); see the design notes
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
+.tran 5n {tstop}
 .control
-save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(vi_seq) i(xdut.vi_clkgen)
-+ i(xdut.vi_clkdrv) i(xdut.vi_pump) i(xdut.vi_park) i(xdut.vi_dac) i(xdut.vi_comp)
+save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(vi_seq) i(v.xdut.vi_clkgen)
++ i(v.xdut.vi_clkdrv) i(v.xdut.vi_pump) i(v.xdut.vi_park) i(v.xdut.vi_dac) i(v.xdut.vi_comp)
 run
 let vout = v(vout)
 let clk = v(clk)
@@ -46,14 +60,14 @@ let iload = i(vload)
 write setpoint.raw vout clk phi1 ready pd ivdd iload
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran vout_at_ready find v(vout) when v(ready)=0.6 rise=1
-meas tran vmax_wake max v(vout) from=1u to=60u
-meas tran i_seq avg i(vi_seq) from=t_ready to=60u
-meas tran i_clkgen avg i(xdut.vi_clkgen) from=t_ready to=60u
-meas tran i_clkdrv avg i(xdut.vi_clkdrv) from=t_ready to=60u
-meas tran i_pump avg i(xdut.vi_pump) from=t_ready to=60u
-meas tran i_park avg i(xdut.vi_park) from=t_ready to=60u
-meas tran i_dac avg i(xdut.vi_dac) from=t_ready to=60u
-meas tran i_comp avg i(xdut.vi_comp) from=t_ready to=60u
+meas tran vmax_wake max v(vout) from=1u
+meas tran i_seq avg i(vi_seq) from=t_ready
+meas tran i_clkgen avg i(v.xdut.vi_clkgen) from=t_ready
+meas tran i_clkdrv avg i(v.xdut.vi_clkdrv) from=t_ready
+meas tran i_pump avg i(v.xdut.vi_pump) from=t_ready
+meas tran i_park avg i(v.xdut.vi_park) from=t_ready
+meas tran i_dac avg i(v.xdut.vi_dac) from=t_ready
+meas tran i_comp avg i(v.xdut.vi_comp) from=t_ready
 let t_ready_us = 1e6*t_ready
 let i_seq_ua = 1e6*i_seq
 let i_clkgen_ua = 1e6*i_clkgen

@@ -19,8 +19,11 @@ Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 Cgate vout 0 20p
 Iload vout 0 {iload}
 
-* abstol 100 pA, vntol 10 uV: with the default 1 pA the pnpMPA of pumpsub stopped runs with "Timestep too small"
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5
+* abstol 100 pA, vntol 10 uV (the currents judged are 1000 times larger) and cshunt 1 fF from every node to
+* ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
+* CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
+* d_cosim bridges); see the design notes
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 .tran 5n 45u
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)

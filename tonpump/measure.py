@@ -50,9 +50,10 @@ class Raw:
     data: dict[str, np.ndarray]
 
     def __getitem__(self, name: str) -> np.ndarray:
-        # ngspice writes a node's voltage as v(node): a deck's vector `vout` may come out as v(vout)
+        # ngspice writes a deck's vectors under its own names: `vout` may come out as v(vout), and a current
+        # made with `let ivdd = -i(vdd)` as i(ivdd)
         key = name.lower()
-        for candidate in (key, f"v({key})"):
+        for candidate in (key, f"v({key})", f"i({key})"):
             if candidate in self.data:
                 return self.data[candidate]
         raise MeasureError(f"node {name} is not in the raw file (it has: {', '.join(self.names)})")

@@ -8,8 +8,16 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   found by variants of the deck at typ (`signoff sim signoff/dev_lead.toml vN --corner typ`): the kit's pnpMPA in
   pumpsub. Without pumpsub the run ends (t_wake 9.20 us); with reltol 1e-3 ngspice names a pnpMPA instance
   (xq3); trap integration, maxord 2, a 2 ns step limit, rshunt and 1 ns d_cosim bridge delays each still stopped
-  between 12 and 40 us, as did gmin 1e-10, itl4 100 and a 100 ohm emitter resistor. Fix: abstol 100 pA and vntol
-  10 uV in every whole-macro deck (variant w3: t_wake 9.60 us at typ); the currents judged are 1000 times larger.
+  between 12 and 40 us, as did gmin 1e-10, itl4 100 and a 100 ohm emitter resistor. First fix: abstol 100 pA and
+  vntol 10 uV in every whole-macro deck (variant w3: t_wake 9.60 us at typ); the currents judged are 1000 times
+  larger. That was not enough: in CI's run of commit 7236941 the setpoint deck at typ, code 5 stopped at 21.35 us
+  (ngspice named xdut.xpumpsub.xq0), and the same deck without the sequencer's cells stopped at 6.20 us, 0.3 ns
+  into a CLK falling edge ("cause unrecorded"). Cause: nodes with no capacitance of their own, inside the kit's
+  pnpMPA (its model has no transit time, so no diffusion charge) and at the d_cosim bridges, meet the pump's
+  edges. Second fix: cshunt = 1 fF from every node to ground, the least wiring capacitance a drawn node has.
+  Runs at typ (`signoff sim signoff/dev_lead.toml eN --corner typ`): the wakeup deck with default tolerances and
+  cshunt ends (t_wake 9.40 us) where it stopped at 14.2 us without; the setpoint deck without the cells, with
+  cshunt, ends (vavg 2.0286 V, idd 9.57 uA without the cells).
 - Comparator offset: 4.35 mV sigma at typ (30 samples, `dev_dac` comp bench) against the 4 mV block budget; the
   input pair and the regenerative nmos dominate (2.70 and 2.22 mV). Fix proposed (longer devices, 2.81 mV), not
   yet adopted.
@@ -19,3 +27,14 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   a value with a dot were cut by signoff at the dot. Fix: sign corrected; fixed tags still to do.
 - Sequencer cells: 0.466 uA of pure leakage at fast (ff, 85 C, 1.32 V) with the clock gated, far above the
   design review's 0.1 uA share for them; the rest of the macro must stay under ~0.5 uA in power-down.
+- Setpoint deck in CI's run of commit 7236941: every run but one ended in an ngspice error. Cause: the per-block
+  current probes were named i(xdut.vi_clkgen); ngspice names a flattened source v.xdut.vi_clkgen. Fix:
+  i(v.xdut.vi_*). The measure code then could not find `ivdd`: ngspice writes a vector made by `let ivdd = -i(vdd)`
+  as i(ivdd) and node vectors as v(vout). Fix: the raw reader accepts NAME, v(NAME) and i(NAME).
+- Setpoint at fast, code 1.5 V (same CI run, raw file read afterwards): only 9 whole regulation cycles between
+  READY and the end of a 60 us run (a cycle lasts ~6 us there: the strong pump refills in one or two pump
+  cycles, then the 1 uA load takes ~6 us to pull VOUT back down), below the measure's minimum of 10. Fix: the run
+  is 80 us.
+- Setpoint at slow, code 2.2 V, 2 uA (same CI run): ngspice had not finished after the bench's 60 minutes, with
+  eight setpoint runs (each with the sequencer's 55 cells as transistors) sharing the machine. Fix: the bench's
+  time-out is 120 minutes.
