@@ -34,8 +34,8 @@ let phi1 = v(xdut.phi1)
 let ready = v(ready)
 let pd = v(pd)
 write wakeup.raw vout clk phi1 ready pd
-meas tran t_ready_us when v(ready)=0.6 rise=1
-let t_ready_us = t_ready_us*1e6
+meas tran t_ready when v(ready)=0.6 rise=1
+let t_ready_us = t_ready*1e6
 echo "t_ready_us = $&t_ready_us"
 .endc
 .end

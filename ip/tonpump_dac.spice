@@ -1,8 +1,11 @@
 * tonpump_dac: the feedback divider. An rhigh string of 4.4 MOhm from STRTOP to VSS, tapped at fraction
 * 0.6 / (1.5 + 0.1 k) for code k, so TAP = 0.6 V when VOUT = 1.5 + 0.1 k V; a one-hot transmission-gate mux
-* passes tap k to TAP. REFF is VREF through a replica of the tap's source (design review, R4): an rhigh of
-* 0.95 MOhm, the middle of the tap's Thevenin resistance over the codes (0.87 to 1.06 MOhm), and one on-state
-* gate of the mux's size; TAP and REFF carry equal caps, so the comparator's kickback is common-mode.
+* passes tap k to TAP. REFF is VREF through a replica of the tap's source (design review, R4): a second string of
+* the same segments with both ends on VREF, tapped at tap 7 through one on-state gate, with seven off gates of the
+* mux's size on REFF; TAP and REFF carry equal caps, so the comparator's kickback is common-mode. A single
+* 0.95 MOhm resistor was not enough: the string's distributed parasitics make TAP lossy at 10 MHz (0.5 MOhm in
+* parallel with 208 fF against REFF's 1.0 MOhm with 179 fF), and the kick's residual moved the trip by 4.6 to
+* 6.2 mV at TAP (design notes).
 * STRTOP is fed from VOUT by the park block and sits at 0 V in power-down: the highest tap is then 0 V, and while
 * running 0.4 x VOUT <= 0.94 V, within the lv class for the mux.
 * Every segment is its own instance (w = 0.5 um, weff 0.46 um: 2957 ohm/um at 1360 ohm/sq), never m, so that each
@@ -61,11 +64,38 @@ XG7N T7 SEL7 TAP VSS sg13_lv_nmos w=0.5u l=1u
 XG7P T7 SB7 TAP VDD sg13_lv_pmos w=0.5u l=1u
 
 * ---- REFF: VREF through the tap's replica source ----
-* 0.95 MOhm of rhigh, the middle of the tap's 0.87 to 1.06 MOhm
-XRR VREF RR VSS rhigh w=0.5u l={(0.95e6-rend)/rpu}
-* one transmission gate of the mux's size, held on
+* The string again, both ends on VREF (no DC current: every node sits at VREF), tapped at tap 7's place: its
+* Thevenin source (0.87 MOhm) and its distributed capacitance match TAP's, and stay in the same rhigh sheet.
+* Each segment is its own instance, as the main string's
+XQB RR VREF VSS rhigh w=0.5u l={(1.2e6-rend)/rpu}
+XQ76 Q6 RR VSS rhigh w=0.5u l={(57143-rend)/rpu}
+XQ65 Q5 Q6 VSS rhigh w=0.5u l={(62857-rend)/rpu}
+XQ54 Q4 Q5 VSS rhigh w=0.5u l={(69474-rend)/rpu}
+XQ43 Q3 Q4 VSS rhigh w=0.5u l={(77193-rend)/rpu}
+XQ32 Q2 Q3 VSS rhigh w=0.5u l={(86275-rend)/rpu}
+XQ21 Q1 Q2 VSS rhigh w=0.5u l={(97059-rend)/rpu}
+XQ10 Q0 Q1 VSS rhigh w=0.5u l={(110000-rend)/rpu}
+XQTA QM Q0 VSS rhigh w=0.5u l={(1.32e6-rend)/rpu}
+XQTB VREF QM VSS rhigh w=0.5u l={(1.32e6-rend)/rpu}
+* one transmission gate of the mux's size, held on: the selected gate's replica
 XGRN RR VDD REFF VSS sg13_lv_nmos w=0.5u l=1u
 XGRP RR VSS REFF VDD sg13_lv_pmos w=0.5u l=1u
+* seven gates of the mux's size, held off, from the replica's other taps: the unselected gates' capacitance and
+* leakage on REFF, as on TAP
+XDN0 Q0 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
+XDP0 Q0 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
+XDN1 Q1 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
+XDP1 Q1 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
+XDN2 Q2 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
+XDP2 Q2 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
+XDN3 Q3 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
+XDP3 Q3 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
+XDN4 Q4 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
+XDP4 Q4 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
+XDN5 Q5 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
+XDP5 Q5 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
+XDN6 Q6 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
+XDP6 Q6 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
 * equal caps on TAP and REFF: 150 fF (10 um square) gives 0.16 us with 1.06 MOhm, inside the 0.2 us budget,
 * and holds a 3 to 6 fC kick to ~30 mV of common mode
 XCT TAP VSS cap_cmim w=10u l=10u

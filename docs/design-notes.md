@@ -38,3 +38,16 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
 - Setpoint at slow, code 2.2 V, 2 uA (same CI run): ngspice had not finished after the bench's 60 minutes, with
   eight setpoint runs (each with the sequencer's 55 cells as transistors) sharing the machine. Fix: the bench's
   time-out is 120 minutes.
+- Comparator kickback through the divider (design review R4), mismatch deck with mismatch off
+  (`signoff sim signoff/dev_mismatch.toml mismatch --corner typ,slow,fast --at code=0,7 --samples 0`): with REFF
+  fed through a single 0.95 MOhm rhigh and one on gate, the trip sat 4.6 to 6.2 mV high at TAP (+14 to +23 mV at
+  the output) at every corner and both codes, against the 2 mV budget. The kick itself was common-mode (70 to
+  88 mV on each input, ~16 mV differential). Cause: an AC run of the dac alone gave TAP 0.5 MOhm in parallel with
+  208 fF at 10 MHz, REFF 1.0 MOhm with 179 fF: the string's distributed parasitics make TAP lossy, the lumped
+  replica not. With ideal equal networks on both inputs the comparator alone gave 0.16 to 0.24 mV. Tried on
+  copies: seven off gates on REFF (5.0 to 5.2 mV), a larger REFF cap (6.0 to 6.2 mV, worse), a whole replica string
+  (0.24 to 0.60 mV at every corner and both codes). Fix: the replica string, both ends on VREF (no current), with
+  the mux's seven off gates on REFF; about 1490 um more of 0.5 um rhigh.
+- Mismatch deck: one of 30 seeded samples at typ stopped with "Timestep too small" at the dac's tap 7 on a CKC
+  edge; rshunt 1e12 or cshunt 1 fF each let it finish. Fix: both, as in the whole-macro decks. A first version
+  failed every measure since v(vdd), which the thresholds use, was not saved; the run failed and printed no vtrip.
