@@ -41,8 +41,8 @@ build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_syn.v tonpump/v2spice.p
 
 run: rtl
 	@mkdir -p build/run
-	set -o pipefail; signoff sim $(CONFIG) wakeup --corner typ | tee build/run/run.log
-	$(PYTHON) -m tonpump.plot $$(ls build/signoff/tonpump.sim.wakeup/spec/wakeup/typ*/wakeup.raw | head -n 1) \
+	set -o pipefail; signoff sim $(CONFIG) wakeup --corner typ --out build/run/sim | tee build/run/run.log
+	$(PYTHON) -m tonpump.plot $$(ls build/run/sim/spec/wakeup/typ*/wakeup.raw | head -n 1) \
 	  build/run/vout.png "tonpump: VOUT from PD falling, typ, code 2.0 V (make run)"
 
 # The project's own test cases: a failing case is listed as missed and does not stop the run; a run that could

@@ -44,8 +44,10 @@ cab above 0 5f
 .save v(vdd) v(vout) v(ck) v(above) v(tap) v(reff)
 * 10 ns print step (the solver's own steps resolve the edges): ~72 s a run. At typ, code 7 (before rshunt and
 * cshunt were set) the trip read 2.2190 V at a 1 ns step (115 s), 2.2194 V at 5 ns and 2.2198 V at 10 ns: two
-* decisions apart, 0.8 mV at the output, 0.2 mV at TAP
-.tran 10n 50u
+* decisions apart, 0.8 mV at the output, 0.2 mV at TAP. Steps are bounded to 2 ns: in CI's 30 samples at typ
+* (commit f53a1af) seeds 13 and 16 stopped with 'Timestep too small' at STRTOP or the shifter's PG at a CKC rising
+* edge (2.45 and 16.75 us); with the bound both end, their trips within 0.8 mV of runs with a 10 fF cshunt
+.tran 10n 50u 0 2n
 
 .control
 run

@@ -1,5 +1,6 @@
 tonpump pump: clkdrv + pump + pumpsub, clocked without a break, VOUT held (design review R3, R5)
-* Prints, for VOUT held at 1.1, 1.5, 2.0, 2.2, 2.4 V (alter of Vout, bounded by its list): iout_* (uA, mean into
+* Prints, for VOUT held at 1.1, 1.5, 2.0, 2.2, 2.4 V (alter of Vout, bounded by its list), each figure tagged with
+* VOUT in tenths of a volt (iout_15 is at 1.5 V; a tag with a dot is cut there by signoff): iout_* (uA, mean into
 * VOUT over the last 2 us), idd_* (uA), vfwd_max_* (mV, largest source-to-well forward bias of the six diodes),
 * vrev_max_* (V, largest reverse voltage), subst_pct_* (%, pnpMPA collector charge over charge delivered).
 * Settling: the stage nodes start from .ic near a 2 V load line and each run lasts 8 us (80 cycles).
@@ -19,10 +20,12 @@ Vout vout 0 2.0
 .tran 0.5n 8u uic
 .control
 save v(vdd) v(n1) v(n2) v(n3) v(n4) v(n5) v(vout) i(vdd) i(vout) i(vsub)
-let vlist = vector(5)
-foreach vv 1.1 1.5 2.0 2.2 2.4
-  alter vout dc = $vv
-  set tag = $vv
+compose vlist values 1.1 1.5 2.0 2.2 2.4
+let k = 0
+while k < 5
+  let vv = vlist[k]
+  let tag = floor(10*vv + 0.5)
+  alter vout dc = $&vv
   run
   meas tran iav avg i(vout) from=6u to=8u
   meas tran idav avg i(vdd) from=6u to=8u
@@ -50,11 +53,12 @@ foreach vv 1.1 1.5 2.0 2.2 2.4
   let vf = 1000*max(max(max(m0,m1),max(m2,m3)),max(m4,m5))
   let vr = -min(min(min(r0,r1),min(r2,r3)),min(r4,r5))
   let sp = 100*abs(isav)/iav
-  echo "iout_$tag = $&iout"
-  echo "idd_$tag = $&idd"
-  echo "vfwd_max_$tag = $&vf"
-  echo "vrev_max_$tag = $&vr"
-  echo "subst_pct_$tag = $&sp"
+  echo "iout_$&tag = $&iout"
+  echo "idd_$&tag = $&idd"
+  echo "vfwd_max_$&tag = $&vf"
+  echo "vrev_max_$&tag = $&vr"
+  echo "subst_pct_$&tag = $&sp"
+  let k = k + 1
 end
 .endc
 .end

@@ -162,6 +162,21 @@ def test_unsettled_window_fails():
         measure.setpoint(t, vout, window)
 
 
+def test_settled_two_pattern_cycle_is_not_a_drift():
+    # A settled loop mixing two cycle patterns (as at fast, code 1.5 V): eight 5 us cycles at 1.523 V and two
+    # 2.6 us cycles at 1.509 V, both short ones in the second half. The halves' means differ by 3.6 mV
+    # (1.523 against (15 x 1.523 + 5.2 x 1.509) / 20.2 = 1.51937 V), their medians by nothing: settled.
+    # vavg = (40 x 1.523 + 5.2 x 1.509) / 45.2 = 1.521389 V.
+    lengths = [5e-6] * 5 + [5e-6, 2.6e-6, 5e-6, 2.6e-6, 5e-6]
+    levels = [1.523] * 5 + [1.523, 1.509, 1.523, 1.509, 1.523]
+    starts = np.concatenate(([0.0], np.cumsum(lengths)))
+    t = time_axis(float(starts[-1]), 1e-9)
+    vout = np.array(levels)[np.clip(np.searchsorted(starts, t, side="right") - 1, 0, len(levels) - 1)]
+    window = measure.whole_cycles(starts, 0.0, float(starts[-1]))
+    assert window.n == 10
+    assert measure.setpoint(t, vout, window) == pytest.approx(1.521389, abs=1e-5)
+
+
 def test_wake_time_fails_when_never_settled():
     t = time_axis(25e-6, 5e-9)
     vout = 1.2 + 0.04e6 * t  # still climbing at the end

@@ -24,7 +24,7 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
 - Clock generator: 0.36 ns of dead time between P1 and P2 at typ (lv version); hv devices in the NOR enable gave
   ~4 ns in a scratch copy, not yet in the block.
 - Pump bench: `iout` printed negative (ngspice's i(V) is positive into the held source); figure names built from
-  a value with a dot were cut by signoff at the dot. Fix: sign corrected; fixed tags still to do.
+  a value with a dot were cut by signoff at the dot. Fix: sign corrected; tags in tenths of a volt (iout_15 at 1.5 V).
 - Sequencer cells: 0.466 uA of pure leakage at fast (ff, 85 C, 1.32 V) with the clock gated, far above the
   design review's 0.1 uA share for them; the rest of the macro must stay under ~0.5 uA in power-down.
 - Setpoint deck in CI's run of commit 7236941: every run but one ended in an ngspice error. Cause: the per-block
@@ -51,3 +51,29 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
 - Mismatch deck: one of 30 seeded samples at typ stopped with "Timestep too small" at the dac's tap 7 on a CKC
   edge; rshunt 1e12 or cshunt 1 fF each let it finish. Fix: both, as in the whole-macro decks. A first version
   failed every measure since v(vdd), which the thresholds use, was not saved; the run failed and printed no vtrip.
+- Pump diodes' substrate loss (design review R3), pump bench clocked without a break with VOUT held
+  (`signoff sim signoff/dev_pump.toml pump --corner typ` and `--corner fast`): the pnpMPA collectors take 8.2 to
+  11.1 % of the delivered charge at fast and 0.8 to 4.7 % at typ (1.1 to 2.4 V), against the 2 % budget; the
+  largest source-well forward bias is 0.81 to 0.93 V. Cause: clkdrv's ~1 ns edges drive each diode's Vsd
+  above 0.8 V at the start of every transfer, where the p+/n-well junction conducts as the PNP's emitter. Not
+  fixed in the first cut: the review's fix (3 to 10 ns driver edges at every corner, wider diodes) goes with the
+  pump's drawing. The whole-macro rows already count the loss (pumpsub is in every deck).
+- Set point at fast, code 1.5 V, in the clean-clone `.ci/run` of commit f53a1af: the measure refused the run
+  ("the window's halves differ by 2.03 mV: not settled"). Reading the raw file cycle by cycle: from 14.5 us on,
+  every regulation cycle is a burst of two pump cycles lasting 5.0 us (cycle averages 1.5220 to 1.5232 V),
+  except two single-pump cycles of 2.6 us (1.509 V), at 64.4 and 77.0 us, both in the second half. The loop had
+  settled; the halves' means differed only by where those two fell. Fix in the measure: each half is the
+  median of its cycle averages (a drift still moves the medians: the drift case of the pytest cases still
+  fails), and a pytest case with this two-pattern cycle. vavg is unchanged (the time-mean of whole cycles):
+  1.52176 V there.
+- Mismatch deck in the same run: seeds 13 and 16 of the 30 samples at typ stopped with "Timestep too small" at
+  STRTOP or the shifter's PG, at CKC rising edges (2.45 and 16.75 us). Their netlists rerun by hand: abstol 100 pA
+  or gmin 1e-13 still stopped; trap integration, a 2 ns step bound, or cshunt 3 or 10 fF each let both finish,
+  their trips within 3 mV of each other at the output. Fix: the 2 ns step bound (no added capacitance).
+- Wake-up overshoot at fast, code 1.5 V (clean-clone `.ci/run` of commit f53a1af, setpoint's vmax_wake): VOUT
+  peaks at 1.640 V, 9.3 % over target, against the design review's R2 bound of target + 5 % (met at typ,
+  1.573 V, and at slow). Read from that run's raw file: the pump runs 12 cycles from 1.20 us, VOUT climbing
+  ~0.25 V/us (~27 mV a pump cycle), crosses 1.5 V at ~1.8 us, and the pump goes on until 2.30 us, about five
+  pump cycles past the set point. Likely cause, not yet confirmed (TAP was not saved): TAP lags VOUT during so
+  fast a climb (~0.16 us at the tap's 150 fF, more along the string's distributed capacitance). Not fixed in
+  the first cut: it goes with the corners (probe TAP; a smaller first burst, or a faster tap).
