@@ -17,7 +17,13 @@ RTL        := rtl/tonpump_seq.sv
 SEQ_PORTS  := clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl run test pytest signoff pending clean
+.PHONY: all rtl pydeps run test pytest signoff pending clean
+
+# The Python packages the project imports (numpy: measure; matplotlib: plot; pytest: tests), from PyPI when
+# missing, so that `make run` and `make test` set themselves up on a fresh machine.
+pydeps:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
 
 all: rtl
 
@@ -39,7 +45,7 @@ build/rtl/tonpump_seq_syn.v: $(RTL)
 build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_syn.v tonpump/v2spice.py
 	$(PYTHON) -m tonpump.v2spice $< $(CELLS_SPICE) tonpump_seq_cells $(SEQ_PORTS) > $@.tmp && mv $@.tmp $@
 
-run: rtl
+run: pydeps rtl
 	@mkdir -p build/run
 	set -o pipefail; signoff sim $(CONFIG) wakeup --corner typ --out build/run/sim | tee build/run/run.log
 	$(PYTHON) -m tonpump.plot $$(ls build/run/sim/spec/wakeup/typ*/wakeup.raw | head -n 1) \
@@ -47,7 +53,7 @@ run: rtl
 
 # The project's own test cases: a failing case is listed as missed and does not stop the run; a run that could
 # not execute (collection error, crash, no test) does.
-pytest:
+pytest: pydeps
 	@mkdir -p build/test
 	$(PYTHON) -m pytest -q -rf --junitxml=build/test/pytest.xml tests; rc=$$?; \
 	  if [ $$rc -ne 0 ] && [ $$rc -ne 1 ]; then echo "pytest could not run (exit $$rc)"; exit $$rc; fi
@@ -59,7 +65,7 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: rtl pytest
+test: pydeps rtl pytest
 	signoff run $(CONFIG); rc=$$?; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	  $(PYTHON) -m tonpump.missed build/test/pytest.xml || rc=1; \

@@ -1,7 +1,7 @@
 tonpump setpoint: the whole macro regulating from PD falling; figures over whole regulation cycles after READY
 * Rows: vout_1v5, vout_2v2, vout_2v2_2ua, ripple, idd (code 5, typ); stretch efficiency, ripple_50mv; the
 * project's regulation_typ. The deck writes setpoint.raw; `python3 -m tonpump.measure setpoint` (signoff's post)
-* prints vavg (V), ripple_pp (mV), idd (uA, the sequencer's cells included), efficiency (%) and the number of
+* prints vavg (V), ripple_pp (mV), idd (uA; at code 2.0 V the sequencer's cells included), efficiency (%) and the number of
 * whole regulation cycles it used (at least 10, or the run fails).
 * Also printed here for the design review: vmax_wake (max VOUT from PD falling to the end, V; R2: below target
 * + 5 %), vout_at_ready (V; R2: READY only after VOUT has reached 98 % of target) and each block's supply current

@@ -80,7 +80,8 @@ On a fresh machine with the kit under $PDK_ROOT and the tools below on PATH:
                  # (build/run/vout.png)
     make test    # pytest, then `signoff run signoff/tonpump.toml`, then signoff/pending and the missed test cases
 
-`.ci/run` installs the Python packages (pytest, numpy, matplotlib) and runs `make test`.
+Both install the Python packages the project imports (numpy, matplotlib, pytest) from PyPI when they are
+missing. `.ci/run` installs them too and runs `make test`.
 
 ## Tools the project needs
 

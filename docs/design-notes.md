@@ -21,12 +21,18 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
 - Comparator offset: 4.35 mV sigma at typ (30 samples, `dev_dac` comp bench) against the 4 mV block budget; the
   input pair and the regenerative nmos dominate (2.70 and 2.22 mV). Fix proposed (longer devices, 2.81 mV), not
   yet adopted.
-- Clock generator: 0.36 ns of dead time between P1 and P2 at typ (lv version); hv devices in the NOR enable gave
-  ~4 ns in a scratch copy, not yet in the block.
+- Clock generator: less dead time between P1 and P2 than the few ns the block's comments aim at. Clkgen bench
+  (`signoff sim signoff/dev_pdentry.toml clkgen --corner typ`, and slow, fast): 0.74 / 0.83 ns at typ, 1.08 to
+  1.29 ns at slow, 0.57 to 0.63 ns at fast, at clkgen's own outputs; no overlap (min(P1, P2) <= 0.37 mV). Its
+  supply current with the bench's 30 fF of loads is 0.58 uA at typ against the 0.5 uA budget (0.22 uA without
+  them). An earlier version gave 0.36 ns; hv devices in the NOR enable gave ~4 ns in a scratch copy, not yet in
+  the block. Whether PHI1 and PHI2 overlap after the drivers is not measured yet.
 - Pump bench: `iout` printed negative (ngspice's i(V) is positive into the held source); figure names built from
   a value with a dot were cut by signoff at the dot. Fix: sign corrected; tags in tenths of a volt (iout_15 at 1.5 V).
-- Sequencer cells: 0.466 uA of pure leakage at fast (ff, 85 C, 1.32 V) with the clock gated, far above the
-  design review's 0.1 uA share for them; the rest of the macro must stay under ~0.5 uA in power-down.
+- Sequencer cells: 0.404 uA of leakage at fast (ff, 85 C, 1.32 V) with the clock gated, PD high (powerdown deck
+  in the clean-clone `.ci/run` of commit f53a1af; idd_pd 0.480 uA in all), far above the design review's 0.1 uA
+  share for them; the rest of the macro draws 0.076 uA there. Not a failure of the row (limit 1 uA), but of the
+  budget's split.
 - Setpoint deck in CI's run of commit 7236941: every run but one ended in an ngspice error. Cause: the per-block
   current probes were named i(xdut.vi_clkgen); ngspice names a flattened source v.xdut.vi_clkgen. Fix:
   i(v.xdut.vi_*). The measure code then could not find `ivdd`: ngspice writes a vector made by `let ivdd = -i(vdd)`
