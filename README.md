@@ -7,8 +7,9 @@ clocked StrongARM comparator lets a five-stage pump run only in the cycles after
 below the 0.6 V reference. A SystemVerilog sequencer, acting in the transistor decks through ngspice's d_cosim,
 parks the output in power-down and raises READY 32 cycles after the output first reaches its set point.
 
-This is a first cut: every block is a hand-written transistor circuit, working at typical; corners, mismatch,
-layout, the Python model and the sequencer's own benches follow. What is not met or not built yet is on
+This is a first cut: every block is a hand-written transistor circuit, and the whole macro meets the locked rows
+it has benches for at the three corners on the schematic; the layout, the Python model and the sequencer's own
+benches follow. What is not met or not built yet is on
 `signoff/pending`.
 
 ## Block diagram
@@ -37,33 +38,28 @@ layout, the Python model and the sequencer's own benches follow. What is not met
 
 ## Results
 
-Figures from one clean-clone `.ci/run` of commit f53a1af (`signoff run signoff/tonpump.toml`, 2026-12-22),
-transistor level, schematic (no layout yet), except where a note names another run. Limits are the
-specification's; **bold** is outside its limit.
+Figures from the clean-clone `.ci/run` of commit ce14a80 (`signoff run signoff/tonpump.toml`, 2026-12-22,
+verdict SIGNOFF OPEN: all that failed is on `signoff/pending`), transistor level, schematic (no layout yet).
+Limits are the specification's; **bold** is outside its limit.
 
 | row | limit | typ | slow (ss, 0 C, 1.08 V) | fast (ff, 85 C, 1.32 V) |
 |---|---|---|---|---|
-| vout_1v5: cycle-averaged output, code 1.5 V, 1 uA | 1.44 to 1.56 V | 1.5151 V | 1.5077 V | 1.5218 V (a) |
+| vout_1v5: cycle-averaged output, code 1.5 V, 1 uA | 1.44 to 1.56 V | 1.5151 V | 1.5077 V | 1.5218 V |
 | vout_2v2: cycle-averaged output, code 2.2 V, 1 uA | 2.112 to 2.288 V | 2.2112 V | 2.2071 V | 2.2190 V |
-| vout_2v2_3sigma: set point at code 2.2 V, mean +- 3 sigma, 30 samples | 2.068 to 2.332 V | 2.1688 to 2.2396 V (b) | - | - |
+| vout_2v2_3sigma: set point at code 2.2 V, mean +- 3 sigma, 30 samples | 2.068 to 2.332 V | 2.1688 to 2.2396 V | - | - |
 | vout_2v2_2ua: code 2.2 V at 2 uA | >= 2.112 V | - | 2.2053 V | - |
-| ripple, codes 1.5 / 2.2 V | <= 100 mV | 43.2 / 33.9 mV | 28.2 / 27.4 mV | 58.3 (a) / 50.0 mV |
+| ripple, codes 1.5 / 2.2 V | <= 100 mV | 43.2 / 33.9 mV | 28.2 / 27.4 mV | 58.3 / 50.0 mV |
 | wakeup: PD falling to within 2 % of final, code 2.0 V | <= 40 us | 9.40 us | 10.70 us | 11.50 us |
 | idd: supply current, code 2.0 V, the sequencer's cells included | <= 25 uA | 9.57 uA | - | - |
 | idd_pd: power-down current, CLK running, no load | <= 1 uA | - | - | 0.480 uA |
 | model_agreement | <= 20 mV | not built (pending) | - | - |
 | sequencer_rtl, _gates, _setup, _hold, _drc | 0 failures, slack >= 0 | not built (pending) | - | - |
-| regulation_typ (project row): code 2.0 V | 1.92 to 2.08 V | 2.0125 V | - | - |
+| regulation_typ (project row): code 2.0 V | 1.92 to 2.08 V | 2.0124 V | - | - |
 | stretch: efficiency, code 2.2 V | >= 15 % | 18.55 % | - | - |
 | stretch: ripple_50mv, codes 1.5 / 2.2 V | <= 50 mV | 43.2 / 33.9 mV | 28.2 / 27.4 mV | **58.3** / **50.04** mV |
 
-(a) In that run the measure refused fast, code 1.5 V ("halves differ by 2.03 mV: not settled"); the settled
-loop mixes two cycle patterns (design notes). The figure is the same raw file measured with the corrected
-settling test (medians of the halves' cycle averages; vavg itself is unchanged), by
-`SIGNOFF_VDD=1.32 python3 -m tonpump.measure setpoint` in that run's folder.
-(b) In that run 2 of 30 samples stopped with "Timestep too small"; with the deck's 2 ns step bound,
-`signoff sim signoff/tonpump.toml mismatch --corner typ --samples 30` ran all 30: vtrip mean 2.204 V, sigma
-11.8 mV.
+The runs of the two rows that first failed in CI (fast, code 1.5 V; two mismatch samples) and their fixes are
+in `docs/design-notes.md`.
 
 Wake-up at typ, code 2.0 V (`make run`, commit f53a1af's decks; written by `tonpump/plot.py`):
 
