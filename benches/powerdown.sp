@@ -29,9 +29,28 @@ Cgate vout 0 20p
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 .tran 5n 4u
 .control
-save v(vout) i(vdd) i(vi_seq) i(xdut.vi_clkgen) i(xdut.vi_clkdrv) i(xdut.vi_pump) i(xdut.vi_park)
-+ i(xdut.vi_dac) i(xdut.vi_comp)
+save v(vout) i(vdd) i(vi_seq) i(v.xdut.vi_clkgen) i(v.xdut.vi_clkdrv) i(v.xdut.vi_pump) i(v.xdut.vi_park)
++ i(v.xdut.vi_dac) i(v.xdut.vi_comp)
 run
+* each block's share, as the setpoint deck's R6 currents (a flattened source is named v.xdut.vi_*)
+meas tran iclkgen avg i(v.xdut.vi_clkgen) from=2u to=4u
+meas tran iclkdrv avg i(v.xdut.vi_clkdrv) from=2u to=4u
+meas tran ipump avg i(v.xdut.vi_pump) from=2u to=4u
+meas tran ipark avg i(v.xdut.vi_park) from=2u to=4u
+meas tran idac avg i(v.xdut.vi_dac) from=2u to=4u
+meas tran icomp avg i(v.xdut.vi_comp) from=2u to=4u
+let i_clkgen_pd_ua = 1e6*iclkgen
+let i_clkdrv_pd_ua = 1e6*iclkdrv
+let i_pump_pd_ua = 1e6*ipump
+let i_park_pd_ua = 1e6*ipark
+let i_dac_pd_ua = 1e6*idac
+let i_comp_pd_ua = 1e6*icomp
+echo "i_clkgen_pd_ua = $&i_clkgen_pd_ua"
+echo "i_clkdrv_pd_ua = $&i_clkdrv_pd_ua"
+echo "i_pump_pd_ua = $&i_pump_pd_ua"
+echo "i_park_pd_ua = $&i_park_pd_ua"
+echo "i_dac_pd_ua = $&i_dac_pd_ua"
+echo "i_comp_pd_ua = $&i_comp_pd_ua"
 meas tran ivdd avg i(vdd) from=2u to=4u
 meas tran iseq avg i(vi_seq) from=2u to=4u
 meas tran vout_pd avg v(vout) from=2u to=4u

@@ -31,7 +31,8 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   a value with a dot were cut by signoff at the dot. Fix: sign corrected; tags in tenths of a volt (iout_15 at 1.5 V).
 - Sequencer cells: 0.404 uA of leakage at fast (ff, 85 C, 1.32 V) with the clock gated, PD high (powerdown deck
   in the clean-clone `.ci/run` of commit f53a1af; idd_pd 0.480 uA in all), far above the design review's 0.1 uA
-  share for them; the rest of the macro draws 0.076 uA there. Not a failure of the row (limit 1 uA), but of the
+  share for them; the rest of the macro draws 0.076 uA there (`signoff sim signoff/tonpump.toml powerdown --corner fast`,
+  commit after d738b1f: clkdrv 0.038, comparator 0.010, clkgen 0.013, dac 0.006, pump 0.005, park 0.004 uA). Not a failure of the row (limit 1 uA), but of the
   budget's split.
 - Setpoint deck in CI's run of commit 7236941: every run but one ended in an ngspice error. Cause: the per-block
   current probes were named i(xdut.vi_clkgen); ngspice names a flattened source v.xdut.vi_clkgen. Fix:
@@ -83,3 +84,6 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   pump cycles past the set point. Likely cause, not yet confirmed (TAP was not saved): TAP lags VOUT during so
   fast a climb (~0.16 us at the tap's 150 fF, more along the string's distributed capacitance). Not fixed in
   the first cut: it goes with the corners (probe TAP; a smaller first burst, or a faster tap).
+- Powerdown deck: it saved the per-block current probes under the names i(xdut.vi_*), which ngspice does not
+  know (a flattened source is v.xdut.vi_*), and measured none of them, so the power-down split by block was never
+  printed. Fix: the right names, and each block's mean current from 2 to 4 us printed (i_*_pd_ua).
