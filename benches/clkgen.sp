@@ -107,6 +107,13 @@ echo "tp1_rise_ns = $&tp1_rise_ns"
 echo "tp1_fall_ns = $&tp1_fall_ns"
 echo "tp2_rise_ns = $&tp2_rise_ns"
 echo "tp2_fall_ns = $&tp2_fall_ns"
+* comparator clock: CLK rising (1100.5 ns) to CKC rising, and CLK falling to CKC falling, 50 %
+meas tran tckr when v(ckc)=$&md rise=1 td=1100n
+meas tran tckf when v(ckc)=$&md fall=1 td=1150n
+let tckc_rise_ns = (tckr - 1100.5e-9) * 1e9
+let tckc_fall_ns = (tckf - 1150.5e-9) * 1e9
+echo "tckc_rise_ns = $&tckc_rise_ns"
+echo "tckc_fall_ns = $&tckc_fall_ns"
 * dead times, both below 10 %: P1 -> P2 at 1200.5 ns, P2 -> P1 at 1250.5 ns
 meas tran d1a when v(p1)=$&lo fall=1 td=1150n
 meas tran d1b when v(p2)=$&lo rise=1 td=1200n

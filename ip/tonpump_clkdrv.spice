@@ -1,28 +1,32 @@
-* tonpump_clkdrv: the pump's clock drivers. Two matched tapered chains of four inverters (even, so PHI1
-* follows P1 and PHI2 follows P2). PHI1 drives flying caps 1, 3, 5 (9 pF + 60 fF of bottom plate), PHI2 caps
-* 2, 4 (6 pF + 40 fF). The last stage is sized, not made stronger, so that the edges stay 3 to 10 ns (10-90 %)
-* over the corners: slow edges keep each diode's source-well forward bias low (R3) and the supply current peak
-* small. P1 and P2 come from clkgen already non-overlapping; the chains' delays are matched so that the dead
-* time survives to PHI1 and PHI2.
+* tonpump_clkdrv: the pump's clock drivers, split-gate last stages with slewed turn-on
+* PHI1: caps 1, 3, 5; PHI2: caps 2, 4; even chains: PHI1 follows P1, PHI2 follows P2
+* Each last stage's NMOS and PMOS have their own pre-driver: fast to turn off, slow to turn on, so the output
+* never conducts through both (design review R9). The slow turn-on bounds the diodes' peak current (substrate
+* charge); the wide NMOS holds the low phase down against the other phase's transfer (the non-overlap row).
 .subckt tonpump_clkdrv P1 P2 PHI1 PHI2 VDD VSS
-* ---- PHI1 chain: fanout ~3 a stage up to the last ----
+* ---- PHI1 chain ----
 XA1N A1 P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XA1P A1 P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XA2N A2 A1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XA2P A2 A1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XA3N A3 A2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XA3P A3 A2 VDD VDD sg13_lv_pmos w=4u l=0.13u
-* last stage: ~1.7 mA average over an edge moves 9 pF by 0.8 VDD in ~5 ns at typ; 0.2 um long to cut the
-* off-leakage at fast and to soften the fast corner's edge
-XA4N PHI1 A3 VSS VSS sg13_lv_nmos w=4u l=0.2u
-XA4P PHI1 A3 VDD VDD sg13_lv_pmos w=10u l=0.2u
-* ---- PHI2 chain: the same input stages (matched delay), last stage 2/3 for 6 pF ----
+* NMOS gate AN: fast off, weak on
+XA3NN AN A2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XA3NP AN A2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+* PMOS gate AP: fast off, weak on
+XA3PN AP A2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XA3PP AP A2 VDD VDD sg13_lv_pmos w=3u l=0.13u
+* last stage: NMOS 16 um (4 um let the low phase rise to 40 % of VDD), PMOS 10 um
+XA4N PHI1 AN VSS VSS sg13_lv_nmos w=16u l=0.2u
+XA4P PHI1 AP VDD VDD sg13_lv_pmos w=10u l=0.2u
+* ---- PHI2 chain: same input stages, last stage 2/3 for 6 pF ----
 XB1N B1 P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XB1P B1 P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XB2N B2 B1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XB2P B2 B1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XB3N B3 B2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XB3P B3 B2 VDD VDD sg13_lv_pmos w=4u l=0.13u
-XB4N PHI2 B3 VSS VSS sg13_lv_nmos w=2.7u l=0.2u
-XB4P PHI2 B3 VDD VDD sg13_lv_pmos w=6.7u l=0.2u
+XB3NN BN B2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XB3NP BN B2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XB3PN BP B2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XB3PP BP B2 VDD VDD sg13_lv_pmos w=3u l=0.13u
+XB4N PHI2 BN VSS VSS sg13_lv_nmos w=10.8u l=0.2u
+XB4P PHI2 BP VDD VDD sg13_lv_pmos w=6.7u l=0.2u
 .ends tonpump_clkdrv

@@ -6,14 +6,14 @@
 * N1, N3, N5 are pumped by PHI1, N2, N4 by PHI2; the last stage is on PHI1, so charge reaches VOUT in the CLK-low
 * half (plan, one clock cycle). Each node's lv devices see at most VDD + Vd across any two terminals.
 .subckt tonpump_pump PHI1 PHI2 VOUT N1 N2 N3 N4 N5 VDD VSS
-* diodes: 3 um wide at 0.15 um long carry the ~25 uA peak of a 1 pC transfer within ~40 ns near threshold
-* (Vd ~0.45 V); longer would raise Vd, wider would add junction capacitance to each stage node and leakage
-XD0 N1 N1 VDD N1 sg13_lv_pmos w=3u l=0.15u
-XD1 N2 N2 N1 N2 sg13_lv_pmos w=3u l=0.15u
-XD2 N3 N3 N2 N3 sg13_lv_pmos w=3u l=0.15u
-XD3 N4 N4 N3 N4 sg13_lv_pmos w=3u l=0.15u
-XD4 N5 N5 N4 N5 sg13_lv_pmos w=3u l=0.15u
-XD5 VOUT VOUT N5 VOUT sg13_lv_pmos w=3u l=0.15u
+* diodes: 12 um wide at 0.15 um long, one finger (design review R9: a 3 um diode took the drivers' mA edges at
+* 0.8 to 0.93 V of source-well bias); drawn source 12 um x 0.34 um, the area pumpsub's pnpMPA takes
+XD0 N1 N1 VDD N1 sg13_lv_pmos w=12u l=0.15u
+XD1 N2 N2 N1 N2 sg13_lv_pmos w=12u l=0.15u
+XD2 N3 N3 N2 N3 sg13_lv_pmos w=12u l=0.15u
+XD3 N4 N4 N3 N4 sg13_lv_pmos w=12u l=0.15u
+XD4 N5 N5 N4 N5 sg13_lv_pmos w=12u l=0.15u
+XD5 VOUT VOUT N5 VOUT sg13_lv_pmos w=12u l=0.15u
 * flying caps: 3 pF (44.72 um square at 1.5 fF/um2), matched units; top plate (PLUS) on the stage node so the
 * stage sees only the small top-plate parasitic, Metal5 bottom plate (MINUS) on the clock line
 XC1 N1 PHI1 cap_cmim w=44.72u l=44.72u
@@ -21,11 +21,4 @@ XC2 N2 PHI2 cap_cmim w=44.72u l=44.72u
 XC3 N3 PHI1 cap_cmim w=44.72u l=44.72u
 XC4 N4 PHI2 cap_cmim w=44.72u l=44.72u
 XC5 N5 PHI1 cap_cmim w=44.72u l=44.72u
-* wire load: bottom plate (Metal5, 2000 um2) to substrate, 7.8 aF/um2 (the kit's Magic extraction rules,
-* metal5 area cap, largest of its three sections) plus edges: ~20 fF a cap, until the pump is drawn
-CW1 PHI1 VSS 20f
-CW2 PHI2 VSS 20f
-CW3 PHI1 VSS 20f
-CW4 PHI2 VSS 20f
-CW5 PHI1 VSS 20f
 .ends tonpump_pump

@@ -5,12 +5,13 @@
 * 2 uA row, wake-up and efficiency see the loss. Neither the MOS model nor extraction gives these devices.
 * Emitter = the diode's source (upstream node), base = its well (downstream node), collector = VSS.
 .subckt tonpump_pumpsub VDD N1 N2 N3 N4 N5 VOUT VSS
-* area = the source diffusion of a 3 um diode by the MOS model's own formula (ng = 1, z1 = 0.34 um):
-* as = w z1 = 3 um x 0.34 um = 1.02 pm2, ps = 2 (w + z1) = 6.68 um
-XQ0 VSS N1 VDD pnpMPA a=1.02p p=6.68u
-XQ1 VSS N2 N1 pnpMPA a=1.02p p=6.68u
-XQ2 VSS N3 N2 pnpMPA a=1.02p p=6.68u
-XQ3 VSS N4 N3 pnpMPA a=1.02p p=6.68u
-XQ4 VSS N5 N4 pnpMPA a=1.02p p=6.68u
-XQ5 VSS VOUT N5 pnpMPA a=1.02p p=6.68u
+* emitter: a 12 um diode's drawn source, 12 um x 0.34 um (a = 4.08 pm2, p = 24.68 um)
+XQ0 VSS N1 VDD pnpMPA a=4.08p p=24.68u
+XQ1 VSS N2 N1 pnpMPA a=4.08p p=24.68u
+XQ2 VSS N3 N2 pnpMPA a=4.08p p=24.68u
+XQ3 VSS N4 N3 pnpMPA a=4.08p p=24.68u
+XQ4 VSS N5 N4 pnpMPA a=4.08p p=24.68u
+XQ5 VSS VOUT N5 pnpMPA a=4.08p p=24.68u
+* emitter: MPARK's drain (R10), its VDD strip between two 8 um fingers, 8 um x 0.38 um (a = 3.04 pm2, p = 16.76 um)
+XQPARK VSS VOUT VDD pnpMPA a=3.04p p=16.76u
 .ends tonpump_pumpsub

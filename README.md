@@ -59,13 +59,13 @@ Limits are the specification's; **bold** is outside its limit.
 | stretch: ripple_50mv, codes 1.5 / 2.2 V | <= 50 mV | 43.2 / 33.9 mV | 28.2 / 27.4 mV | **58.3** / **50.04** mV |
 
 The runs of the two rows that first failed in CI (fast, code 1.5 V; two mismatch samples) and their fixes are
-in `docs/design-notes.md`.
+in `doc/design-notes.md`.
 
 Wake-up at typ, code 2.0 V (`make run`, commit f53a1af's decks; written by `tonpump/plot.py`):
 
-![VOUT from PD falling, typ, code 2.0 V](docs/vout_wakeup_typ.png)
+![VOUT from PD falling, typ, code 2.0 V](doc/vout_wakeup_typ.png)
 
-The design review's findings, each with its bench and result, are in `docs/review.md`; what is not met or not
+The design review's findings, each with its bench and result, are in `doc/design_review.rst`; what is not met or not
 built yet is on `signoff/pending`.
 
 ## Commands

@@ -87,3 +87,28 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
 - Powerdown deck: it saved the per-block current probes under the names i(xdut.vi_*), which ngspice does not
   know (a flattened source is v.xdut.vi_*), and measured none of them, so the power-down split by block was never
   printed. Fix: the right names, and each block's mean current from 2 to 4 us printed (i_*_pd_ua).
+- Pump diodes (R9): 12 um diodes (one finger, 0.15 um) with pumpsub's emitter areas from their drawn sources
+  (12 um x 0.34 um). Pump bench, first-cut drivers (`signoff sim build/lead/lead.toml pump --corner fast`, a
+  scratch configuration of the schematics): substrate charge 0.18 / 0.17 % clocked without a break and 0.076 /
+  0.042 % one cycle in ten (1.5 / 2.2 V), peak source-well forward bias 720 / 712 mV, against 8.2 to 11.1 % with
+  the 3 um diodes.
+- Comparator clock (R8): CKC delayed on its rising edge by an rhigh RC (0.5 um x 494 um; its own distributed
+  capacitance is the C) into a footed dynamic stage that is precharged, and the RC reset, while the gated clock is
+  low. Clkgen bench (`signoff sim build/lead/lead.toml clkgen --corner typ|slow|fast`): CKC rises 19.9 / 23.8 /
+  13.8 ns after CLK (typ / slow / fast), falls 0.5 to 1.2 ns after it. Tried first: a plain inverter behind the RC
+  (15 ns, but 1.6 uA at typ and 3.3 uA at fast of crowbar current through its slow input), and the dynamic stage
+  without the reset (at typ and fast the RC was not discharged in the 50 ns low half, and the delay collapsed).
+  Cost: the RC's charge, C VDD f, ~0.5 uA: clkgen draws 1.36 uA enabled at typ (was 0.58), over the plan's
+  0.5 uA share; the supply-current row (25 uA) and the efficiency stretch keep their margin (see the results).
+- Non-overlap at the pump (R9's test, `benches/phases.sp`: clkgen, clkdrv and the pump, max of min(PHI1, PHI2)):
+  the first-cut drivers gave 39.7 / 33.0 / 51.7 % of VDD (typ / slow / fast) against 10 %. Read from the
+  waveforms: the phase held low is lifted by the other phase's transfer current through its last NMOS (4 and
+  2.7 um): at typ PHI1 was at 0.10 V when PHI2 rose and went back to 0.22 V. Attempt 1, the last NMOS four times
+  wider: 6.7 / 5.0 / 9.8 %, but at fast the substrate charge rose to 1.94 % and the forward bias to 853 mV (the
+  faster fall drives the diodes harder). Attempt 2, split-gate last stages (each device's gate from its own
+  pre-driver, fast off, slow on through a 0.3/0.5 um device) with the wide NMOS: substrate 0.33 % at fast, but the
+  slowed edges overlapped in time (21 to 32 %, dead time negative); feeding each phase back into the other chain's
+  second stage did not help (21 to 25 %). Fix: the split-gate drivers and clkgen's dead time raised from 0.6-1.3 ns
+  to 2.4-4.4 ns (the NORs' enable pmos 8 um long in place of 2 um): 6.1 / 4.6 / 8.4 %; substrate charge 0.015 to
+  0.33 %, forward bias at most 748 mV, output current unchanged (34.3 uA at fast, 10.9 uA at slow into 2.2 V).
+  Clkgen draws 1.36 uA at typ with it (1.10 slow, 2.29 fast).
