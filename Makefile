@@ -2,7 +2,10 @@
 #
 #   make run    simulate the macro at typical (the wakeup deck, code 2.0 V) and plot VOUT from PD falling:
 #               build/run/vout.png
-#   make test   pytest, then signoff's whole run, then the pending list and the missed test cases
+#   make test   pytest, then every configuration in signoff/ run whole, then the pending list and the missed
+#               test cases
+#   make layout the drawn core (layout/tonpump_layout.py): build/layout/CELL.gds
+#   make handover powerup crossings   the long sweeps outside CI (sweeps/*.toml), results in build/sweeps/
 #
 # PDK_ROOT comes from the environment (/opt/pdk on the project's machines).
 
@@ -13,11 +16,13 @@ LIB_TYP    := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.li
 CELLS_SPICE:= $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON     ?= python3
 CONFIG     := signoff/tonpump.toml
+CONFIGS    := $(sort $(wildcard signoff/*.toml))
+PYTHON_EXE ?= $(PYTHON)
 RTL        := rtl/tonpump_seq.sv
 SEQ_PORTS  := clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl pydeps run test pytest signoff pending clean
+.PHONY: all rtl pydeps run test pytest signoff pending clean layout handover powerup crossings
 
 # The Python packages the project imports (numpy: measure; matplotlib: plot; pytest: tests), from PyPI when
 # missing, so that `make run` and `make test` set themselves up on a fresh machine.
@@ -58,15 +63,31 @@ pytest: pydeps
 	$(PYTHON) -m pytest -q -rf --junitxml=build/test/pytest.xml tests; rc=$$?; \
 	  if [ $$rc -ne 0 ] && [ $$rc -ne 1 ]; then echo "pytest could not run (exit $$rc)"; exit $$rc; fi
 
-signoff: rtl
-	signoff run $(CONFIG)
+# The pump, its clock drivers and the park block, drawn by one klayout.db script on the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/tonpump_layout.py build/layout
+
+# Every configuration in signoff/ except the locked limits file (included by tonpump.toml), each run whole;
+# the run goes on after a failed one and fails at the end
+SIGNOFF_CONFIGS := $(filter-out signoff/tonpump.limits.toml,$(CONFIGS))
+signoff: rtl layout
+	@rc=0; for c in $(SIGNOFF_CONFIGS); do echo "==== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+# Long sweeps, outside CI: each its own configuration in sweeps/, results recorded in doc/sweeps.md
+handover: layout
+	signoff run sweeps/handover.toml --out build/sweeps/handover
+powerup: rtl layout
+	signoff run sweeps/powerup.toml --out build/sweeps/powerup
+crossings: rtl layout
+	signoff run sweeps/crossings.toml --out build/sweeps/crossings
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: pydeps rtl pytest
-	signoff run $(CONFIG); rc=$$?; \
+test: pydeps rtl layout pytest
+	@TIMEFORMAT='---- signoff: %0R s wall, %0U s user + %0S s system CPU (simulation time, part 1) ----'; \
+	  time $(MAKE) --no-print-directory signoff; rc=$$?; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	  $(PYTHON) -m tonpump.missed build/test/pytest.xml || rc=1; \
 	  exit $$rc

@@ -9,12 +9,21 @@ tonpump powerdown: supply current with PD high, CLK running, the load current so
 .include $ROOT/build/rtl/tonpump_seq_cells.spice
 
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Vpd pd 0 {vdd}
-Vref vref 0 0.6
-Vcode2 code2 0 {vdd*floor(code/4)}
-Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+Vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vpd pdi 0 {vdd}
+* the tile's drivers: CLK, PD and CODE through kit buffers on the tile's own supply
+Vtile vtile 0 {vdd}
+Xbclk clk clki vtile 0 sg13g2_buf_2
+Xbpd pd pdi vtile 0 sg13g2_buf_2
+Xbc2 code2 code2i vtile 0 sg13g2_buf_2
+Xbc1 code1 code1i vtile 0 sg13g2_buf_2
+Xbc0 code0 code0i vtile 0 sg13g2_buf_2
+* VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
+Vref vrefs 0 0.6
+Rref vrefs vref 10k
+Vcode2 code2i 0 {vdd*floor(code/4)}
+Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
 Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 Xseqcells clk pd xdut.above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
 + c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
@@ -26,7 +35,7 @@ Cgate vout 0 20p
 * ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
 * CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
 * d_cosim bridges); see the design notes
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
 .tran 5n 4u
 .control
 save v(vout) i(vdd) i(vi_seq) i(v.xdut.vi_clkgen) i(v.xdut.vi_clkdrv) i(v.xdut.vi_pump) i(v.xdut.vi_park)

@@ -14,12 +14,21 @@ tonpump setpoint: the whole macro regulating from PD falling; figures over whole
 
 Vdd vdd 0 {vdd}
 * 10 MHz, 50 %, 1 ns edges; PD high from t = 0 (every latch starts cleared), falling at 1 us
-Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Vref vref 0 0.6
-Vcode2 code2 0 {vdd*floor(code/4)}
-Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+Vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vpd pdi 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+* the tile's drivers: CLK, PD and CODE through kit buffers on the tile's own supply
+Vtile vtile 0 {vdd}
+Xbclk clk clki vtile 0 sg13g2_buf_2
+Xbpd pd pdi vtile 0 sg13g2_buf_2
+Xbc2 code2 code2i vtile 0 sg13g2_buf_2
+Xbc1 code1 code1i vtile 0 sg13g2_buf_2
+Xbc0 code0 code0i vtile 0 sg13g2_buf_2
+* VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
+Vref vrefs 0 0.6
+Rref vrefs vref 10k
+Vcode2 code2i 0 {vdd*floor(code/4)}
+Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
 Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 * the sequencer's standard cells as transistors on the measured VDD (R1), at code 2.0 V, the point of the supply-
 * current row: the same CLK, PD, CODE and the macro's inner ABOVE net, outputs unloaded; d_cosim, which drives the
@@ -44,7 +53,7 @@ Iload vl 0 {iload}
 * ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
 * CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
 * d_cosim bridges); see the design notes
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
 .tran 5n {tstop}
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(vi_seq) i(v.xdut.vi_clkgen)

@@ -8,12 +8,21 @@ tonpump wakeup: the whole macro from PD falling at code 2.0 V, until the cycle-a
 
 Vdd vdd 0 {vdd}
 * 10 MHz, 50 %, 1 ns edges; PD high from t = 0 (every latch starts cleared), falling at 1 us
-Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Vref vref 0 0.6
-Vcode2 code2 0 {vdd*floor(code/4)}
-Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+Vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vpd pdi 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+* the tile's drivers: CLK, PD and CODE through kit buffers on the tile's own supply
+Vtile vtile 0 {vdd}
+Xbclk clk clki vtile 0 sg13g2_buf_2
+Xbpd pd pdi vtile 0 sg13g2_buf_2
+Xbc2 code2 code2i vtile 0 sg13g2_buf_2
+Xbc1 code1 code1i vtile 0 sg13g2_buf_2
+Xbc0 code0 code0i vtile 0 sg13g2_buf_2
+* VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
+Vref vrefs 0 0.6
+Rref vrefs vref 10k
+Vcode2 code2i 0 {vdd*floor(code/4)}
+Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
 Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 * the switch gates: 20 pF and the load current
 Cgate vout 0 20p
@@ -23,7 +32,7 @@ Iload vout 0 {iload}
 * ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
 * CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
 * d_cosim bridges); see the design notes
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
 .tran 5n 45u
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)

@@ -12,6 +12,7 @@
 
 * park switch: 10 mV at 1 uA needs <= 10 kOhm at |Vgs| = VDD = 1.08 V (ss); 16 um gives ~1 kOhm there, for a
 * time constant of ~0.2 us on 100 pF (park-on within ~1 us) with margin over temperature and corner
+* drawn as two 8 um fingers, VDD on their shared middle strip: 3.04 um2 of p+ on VDD in the well, not 5.44 (R10)
 XMPARK VDD PG VOUT VOUT sg13_hv_pmos w=16u l=0.4u
 * divider feed: <= 5 kOhm at |Vgs| = 1.5 V (code 1.5 V, ss) for a 0.63 uA string (3 mV drop, 0.1 % of the tap)
 XMFEED STRTOP FG VOUT VOUT sg13_hv_pmos w=4u l=0.4u
@@ -27,7 +28,4 @@ XMN2 FG PARKB VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMI1 PARKB PARK VDD VDD sg13_lv_pmos w=0.5u l=0.2u
 XMI2 PARKB PARK VSS VSS sg13_lv_nmos w=0.3u l=0.2u
 
-* wire load: routing of the two gate nets across the switch pair, until drawn
-CWPG PG VSS 3f
-CWFG FG VSS 2f
 .ends tonpump_park

@@ -1,9 +1,6 @@
-* tonpump_pumpsub: the pump diodes' vertical PNPs (design review, R3). Never drawn.
-* Each diode-connected lv PMOS of the pump has its p+ source in an n-well tied to its downstream node; that p+
-* over the n-well over the p-substrate is the kit's pnpMPA (beta ~1.1). The MOS model returns all the source-well
-* junction current to the well (pumped charge); here about half of it goes to VSS as in silicon, so idd, the
-* 2 uA row, wake-up and efficiency see the loss. Neither the MOS model nor extraction gives these devices.
-* Emitter = the diode's source (upstream node), base = its well (downstream node), collector = VSS.
+* tonpump_pumpsub: the pump diodes' and the park switch's vertical PNPs (design review R3, R10); never drawn
+* The MOS model returns the source-well junction current to the well; the kit's pnpMPA sends about half of it to
+* VSS, as in silicon. Emitter: the p+ source; base: its n-well; collector: VSS.
 .subckt tonpump_pumpsub VDD N1 N2 N3 N4 N5 VOUT VSS
 * emitter: a 12 um diode's drawn source, 12 um x 0.34 um (a = 4.08 pm2, p = 24.68 um)
 XQ0 VSS N1 VDD pnpMPA a=4.08p p=24.68u
