@@ -5,7 +5,8 @@
 #   make test   pytest, then every configuration in signoff/ run whole, then the pending list and the missed
 #               test cases
 #   make layout the drawn core (layout/tonpump_layout.py): build/layout/CELL.gds
-#   make handover powerup crossings   the long sweeps outside CI (sweeps/*.toml), results in build/sweeps/
+#   make handover powerup crossings pdentry r11   the long sweeps outside CI (sweeps/*.toml), results in
+#               build/sweeps/ and recorded in doc/sweeps.md
 #
 # PDK_ROOT comes from the environment (/opt/pdk on the project's machines).
 
@@ -22,7 +23,7 @@ RTL        := rtl/tonpump_seq.sv
 SEQ_PORTS  := clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl pydeps run test pytest signoff pending clean layout handover powerup crossings
+.PHONY: all rtl pydeps run test pytest signoff pending clean layout layout-png handover powerup crossings pdentry r11
 
 # The Python packages the project imports (numpy: measure; matplotlib: plot; pytest: tests), from PyPI when
 # missing, so that `make run` and `make test` set themselves up on a fresh machine.
@@ -64,8 +65,15 @@ pytest: pydeps
 	  if [ $$rc -ne 0 ] && [ $$rc -ne 1 ]; then echo "pytest could not run (exit $$rc)"; exit $$rc; fi
 
 # The pump, its clock drivers and the park block, drawn by one klayout.db script on the kit's PCells
+# (KLayout's Python module from PyPI when the Python given has none)
 layout:
+	@$(PYTHON_EXE) -c "import pya" 2>/dev/null || \
+	  $(PYTHON_EXE) -m pip install -q --disable-pip-version-check klayout
 	$(PYTHON_EXE) layout/tonpump_layout.py build/layout
+
+# the layout PNGs in doc/ (committed; written by the same script)
+layout-png: layout
+	$(PYTHON_EXE) layout/tonpump_layout.py build/layout --png
 
 # Every configuration in signoff/ except the locked limits file (included by tonpump.toml), each run whole;
 # the run goes on after a failed one and fails at the end
@@ -80,6 +88,14 @@ powerup: rtl layout
 	signoff run sweeps/powerup.toml --out build/sweeps/powerup
 crossings: rtl layout
 	signoff run sweeps/crossings.toml --out build/sweeps/crossings
+pdentry: rtl layout
+	signoff run sweeps/pdentry.toml --out build/sweeps/pdentry
+# design review R11: the mismatch row's spread decomposed, 30 seeds each at typ
+r11: layout
+	signoff sim sweeps/r11_full.toml mismatch --samples 30 --out build/sweeps/r11/full
+	signoff sim sweeps/r11_nodiv.toml mismatch_nodiv --samples 30 --out build/sweeps/r11/nodiv
+	signoff sim sweeps/r11_comp_dac.toml comp_dac --samples 30 --out build/sweeps/r11/comp_dac
+	signoff sim sweeps/r11_comp.toml comp --samples 30 --out build/sweeps/r11/comp
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
@@ -88,6 +104,8 @@ pending:
 test: pydeps rtl layout pytest
 	@TIMEFORMAT='---- signoff: %0R s wall, %0U s user + %0S s system CPU (simulation time, part 1) ----'; \
 	  time $(MAKE) --no-print-directory signoff; rc=$$?; \
+	  echo "---- run time of each bench (each simulation single-threaded) ----"; \
+	  $(PYTHON) -m tonpump.runtimes $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS)) || rc=1; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
 	  $(PYTHON) -m tonpump.missed build/test/pytest.xml || rc=1; \
 	  exit $$rc

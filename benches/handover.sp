@@ -49,7 +49,8 @@ Rgsb gsb 0 1
 Cbp1 xbp.phi1 tapbp 0.5f
 Cbp2 xbp.phi2 tapbp 0.5f
 
-* stage nodes near their load line
+* stage nodes near their load line; each comparator's SR latch starts at ABOVE = 0
+.ic v(xa.xcmp.lq)=0 v(xa.xcmp.lqb)={vdd} v(xb.xcmp.lq)=0 v(xb.xcmp.lqb)={vdd} v(xap.xcmp.lq)=0 v(xap.xcmp.lqb)={vdd} v(xbp.xcmp.lq)=0 v(xbp.xcmp.lqb)={vdd}
 .ic v(xa.n1)=1.55 v(xa.n2)=1.65 v(xa.n3)=1.8 v(xa.n4)=1.9 v(xa.n5)=2.0 v(xb.n1)=1.55 v(xb.n2)=1.65 v(xb.n3)=1.8 v(xb.n4)=1.9 v(xb.n5)=2.0 v(xap.n1)=1.55 v(xap.n2)=1.65 v(xap.n3)=1.8 v(xap.n4)=1.9 v(xap.n5)=2.0 v(xbp.n1)=1.55 v(xbp.n2)=1.65 v(xbp.n3)=1.8 v(xbp.n4)=1.9 v(xbp.n5)=2.0
 .csparam vsup={vdd}
 .csparam vtg={vtgt}
@@ -59,20 +60,26 @@ Cbp2 xbp.phi2 tapbp 0.5f
 save v(vout) v(aba) v(abb) v(abap) v(abbp) v(ckund) v(ckb) v(ckbp)
 run
 let vh = vsup/2
-* each copy: the first ABOVE = 1, the last rising edge of its comparator clock before it, VOUT there
-meas tran tua when v(aba)=$&vh rise=1
-meas tran tea when v(ckund)=$&vh rise=last from=0 to=$&tua
-meas tran tub when v(abb)=$&vh rise=1
-meas tran teb when v(ckb)=$&vh rise=last from=0 to=$&tub
-meas tran tuap when v(abap)=$&vh rise=1
-meas tran teap when v(ckund)=$&vh rise=last from=0 to=$&tuap
-meas tran tubp when v(abbp)=$&vh rise=1
-meas tran tebp when v(ckbp)=$&vh rise=last from=0 to=$&tubp
-foreach c a b ap bp
-  let te = te$c
-  meas tran vt find v(vout) at=$&te
-  let err = (vt - vtg)*0.6/vtg*1e3
-  echo "trip_err_$c""_mv = $&err"
-end
+* each copy: the first ABOVE = 1 after 0.5 us, the last rising edge of its comparator clock before it, VOUT there
+meas tran tua when v(aba)=$&vh rise=1 td=0.5u
+meas tran tea when v(ckund)=$&vh rise=last from=0.5u to=$&tua
+meas tran tub when v(abb)=$&vh rise=1 td=0.5u
+meas tran teb when v(ckb)=$&vh rise=last from=0.5u to=$&tub
+meas tran tuap when v(abap)=$&vh rise=1 td=0.5u
+meas tran teap when v(ckund)=$&vh rise=last from=0.5u to=$&tuap
+meas tran tubp when v(abbp)=$&vh rise=1 td=0.5u
+meas tran tebp when v(ckbp)=$&vh rise=last from=0.5u to=$&tubp
+meas tran vta find v(vout) at=$&tea
+meas tran vtb find v(vout) at=$&teb
+meas tran vtap find v(vout) at=$&teap
+meas tran vtbp find v(vout) at=$&tebp
+let trip_err_a_mv = (vta - vtg)*0.6/vtg*1e3
+let trip_err_b_mv = (vtb - vtg)*0.6/vtg*1e3
+let trip_err_ap_mv = (vtap - vtg)*0.6/vtg*1e3
+let trip_err_bp_mv = (vtbp - vtg)*0.6/vtg*1e3
+echo "trip_err_a_mv = $&trip_err_a_mv"
+echo "trip_err_b_mv = $&trip_err_b_mv"
+echo "trip_err_ap_mv = $&trip_err_ap_mv"
+echo "trip_err_bp_mv = $&trip_err_bp_mv"
 .endc
 .end

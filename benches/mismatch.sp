@@ -6,11 +6,13 @@ mismatch: the feedback path's trip point (dac + comp + the park block's feed), V
 * tap k and its REFF replica go to the comparator's INP and INN, ABOVE = 1 when TAP > REFF. In the macro CKC is
 * CLK through clkgen's two gates (GB0 = NAND(CLK, RUN), CKC = not GB0), so it is CLK itself here: an ideal
 * 10 MHz pulse with 1 ns edges as in benches/comp.sp, rising edge n (n = 0, 1, ...) at 50.5 ns + n x 100 ns (50 %).
-* VOUT is an ideal ramp from the target - 0.1 V to the target + 0.1 V over 50 us: 4 mV/us, 0.4 mV a decision
-* at the output (0.11 mV at TAP at code 7), about 500 decisions, the target crossed near 25 us.
+* VOUT is an ideal ramp from the target - 60 mV to the target + 80 mV over 17.5 us: 8 mV/us, 0.8 mV a decision
+* at the output (0.22 mV at TAP at code 7), 175 decisions, the target crossed at 7.5 us. The window holds the
+* trip with margin: 30 seeded samples at typ, code 7, tripped from -26 to +35 mV about the target (sigma 16 mV).
 .param code=7 iload=1u
 * target of this code; tap fraction 0.6 / target
 .param vtgt={1.5 + 0.1*code}
+.csparam vh={vdd/2}
 .option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
 * rshunt and cshunt as the whole-macro decks: without them one of 30 seeded samples at typ (seed 10) stopped with
 * 'Timestep too small' at xdac.t7 on the CKC edge at 5.35 us; either one alone lets it finish
@@ -18,7 +20,7 @@ mismatch: the feedback path's trip point (dac + comp + the park block's feed), V
 vdd vdd 0 {vdd}
 vref vref 0 0.6
 vck ck 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-vout vout 0 pwl(0 {vtgt - 0.1} 50u {vtgt + 0.1})
+vout vout 0 pwl(0 {vtgt - 0.06} 17.5u {vtgt + 0.08})
 * the output's load: drawn from the ideal ramp source, it changes nothing here; kept so the deck takes {iload}
 iload vout 0 {iload}
 * PARK = 0: the park switch off, the feed on, the shifter supplied from VOUT
@@ -38,41 +40,40 @@ xdac strtop vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tap reff vdd 0 tonpump_
 xcomp tap reff ck above vdd 0 tonpump_comp
 * ABOVE's load: clkgen's latch input and the sequencer's input, with their wire (as benches/comp.sp)
 cab above 0 5f
-* the SR latch starts with ABOVE = 0; the first decisions, 0.1 V below the target, keep it there
+* the SR latch starts with ABOVE = 0; the first decisions, 60 mV below the target, keep it there
 .ic v(xcomp.lq)=0 v(xcomp.lqb)={vdd}
 
-.save v(vdd) v(vout) v(ck) v(above) v(tap) v(reff)
-* 10 ns print step (the solver's own steps resolve the edges): ~72 s a run. At typ, code 7 (before rshunt and
-* cshunt were set) the trip read 2.2190 V at a 1 ns step (115 s), 2.2194 V at 5 ns and 2.2198 V at 10 ns: two
-* decisions apart, 0.8 mV at the output, 0.2 mV at TAP. Steps are bounded to 2 ns: in CI's 30 samples at typ
-* (commit f53a1af) seeds 13 and 16 stopped with 'Timestep too small' at STRTOP or the shifter's PG at a CKC rising
-* edge (2.45 and 16.75 us); with the bound both end, their trips within 0.8 mV of runs with a 10 fF cshunt
-.tran 10n 50u 0 2n
+.save v(vout) v(above) v(tap) v(reff)
+* 10 ns print step (the solver's own steps resolve the edges), steps bounded to 2 ns: ~35 s a run, against ~100 s
+* for the 50 us ramp at 4 mV/us. Same seeds, the two ramps tripped within one decision (0.2 and 0.6 mV at the
+* output, seeds 1 and 2 at typ, code 7; 0.2 mV with mismatch off), against 16 mV of sigma. The 2 ns bound: in
+* CI's 30 samples at typ (commit f53a1af) seeds 13 and 16 stopped with 'Timestep too small' at STRTOP or the
+* shifter's PG at a CKC rising edge; with the bound both ended, their trips within 0.8 mV of runs with a 10 fF cshunt
+.tran 10n 17.5u 0 2n
 
 .control
 run
-let vh = v(vdd)[0]/2
 * the first ABOVE = 1; a run without one fails here (tup is never set), it prints no vtrip
 meas tran tup when v(above)=$&vh rise=1
 * the rising CKC edge that decided it, and VOUT there
 let t0 = 50.5e-9 + floor((tup - 50.5e-9)/100e-9)*100e-9
 meas tran vt find v(vout) at=$&t0
 let tdec = (tup - t0)*1e9
-* the target: the ramp starts 0.1 V below it
-let vtg = v(vout)[0] + 0.1
+* the target: the ramp starts 60 mV below it
+let vtg = v(vout)[0] + 0.06
 echo "vtrip = $&vt"
 echo "t_decision_ns = $&tdec"
 * TAP-referred trip error: (vtrip - target) x fraction
 let terr = (vt - vtg)*0.6/vtg*1e3
 echo "trip_err_mv = $&terr"
-* kick: over six edges, three deciding ABOVE = 0 (near 5 us, the ramp 80 mV below the target) and three deciding
-* ABOVE = 1 (near 45 us, 80 mV above), the largest |v - v(t0 - 2 ns)| from t0 - 2 ns to t0 + 98 ns, for TAP, REFF
+* kick: over six edges, three deciding ABOVE = 0 (near 2.5 us, the ramp 40 mV below the target) and three
+* deciding ABOVE = 1 (near 15 us, 60 mV above), the largest |v - v(t0 - 2 ns)| from t0 - 2 ns to t0 + 98 ns, for TAP, REFF
 * and their difference (what the comparator sees)
 let vd = v(tap) - v(reff)
 let ktap = 0
 let kreff = 0
 let kdiff = 0
-foreach e 50 51 52 450 451 452
+foreach e 24 25 26 149 150 151
   let tb = 50.5e-9 + $e*100e-9 - 2e-9
   let te = tb + 100e-9
   meas tran b_tap find v(tap) at=$&tb

@@ -1,7 +1,7 @@
 # tonpump layout: the pump, its clock drivers and the park block, from the kit's PCells (SG13_dev)
 #
-#   $PYTHON_EXE layout/tonpump_layout.py build/layout    writes build/layout/CELL.gds for each cell,
-#                                                          and doc/layout_CELL.png
+#   $PYTHON_EXE layout/tonpump_layout.py build/layout          writes build/layout/CELL.gds for each cell
+#   $PYTHON_EXE layout/tonpump_layout.py build/layout --png    and doc/layout_CELL.png (make layout-png)
 #
 # Units are um. Each cell is drawn into its own layout; ports are labelled on metal in the top cell, in the
 # schematic's port order (ip/CELL.spice).
@@ -548,7 +548,7 @@ def draw_park():
 
 
 # ---------------------------------------------------------------- main
-def main(out):
+def main(out, png=False):
     os.makedirs(out, exist_ok=True)
     for draw in (draw_pump, draw_clkdrv, draw_park):
         d = draw()
@@ -557,9 +557,10 @@ def main(out):
         d.write(d.gds_path)
         bb = d.top.dbbox()
         print(f"{name}: {bb.width():.2f} x {bb.height():.2f} um -> {d.gds_path}")
-        png = os.path.join(ROOT, "doc", "layout_" + name.replace("tonpump_", "") + ".png")
-        d.png(png)
+        if png:
+            d.png(os.path.join(ROOT, "doc", "layout_" + name.replace("tonpump_", "") + ".png"))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
+    args = [a for a in sys.argv[1:] if a != "--png"]
+    main(args[0] if args else "build/layout", png="--png" in sys.argv[1:])
