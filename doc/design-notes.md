@@ -112,3 +112,47 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   to 2.4-4.4 ns (the NORs' enable pmos 8 um long in place of 2 um): 6.1 / 4.6 / 8.4 %; substrate charge 0.015 to
   0.33 %, forward bias at most 748 mV, output current unchanged (34.3 uA at fast, 10.9 uA at slow into 2.2 V).
   Clkgen draws 1.36 uA at typ with it (1.10 slow, 2.29 fast).
+- Clock drivers' own dead time after the split-gate change (`benches/clkdrv.sp`, ideal phases 2.2 ns apart into
+  the bottom plates, drawn and extracted): 2.01 / 1.53 / 2.27 ns at typ / slow / fast against the 2.0 ns row, the
+  first-cut drivers 2.92 / 2.88 / 2.94. Cause: a falling phase waits for AN to rise through the weak 0.3/0.5 um
+  pmos into the 16 um NMOS gate, later than AP falls. Fix: that pmos 0.6/0.5 um in both chains:
+  `signoff run signoff/tonpump_clkdrv.toml` 2.49 / 2.26 / 2.62 ns (PASS); on a scratch copy the phases bench gave
+  6.08 / 4.59 / 8.37 % and the substrate charge at fast 0.60 %.
+- Lumped flying caps give a false overlap: with 9 / 6 pF lumped on PHI1 / PHI2 the first clkdrv bench showed the
+  outputs overlapping at 10 % by 3.4 to 3.8 ns, because a lumped cap slows the falls to 6.5 to 9.4 ns, while in
+  the pump a flying cap loads its line only while a diode conducts. The drivers' own dead time is judged into the
+  bottom plates; the non-overlap with the pump as load by the phases bench.
+- Whole-macro hand-over deck (`benches/handover.sp`, four copies of clkgen, clkdrv and pump) stopped at 0.37 us
+  with 'Timestep too small' at a pumpsub pnpMPA (xbp.xsub.xq0), with gear, reltol 1e-4 and cshunt 1 fF.
+  Trap integration, cshunt 3 fF or gmin 1e-11 each let a 2 us cut finish. Fix: gmin 1e-11 (10 pA at 1 V, five
+  orders under the currents judged) in every whole-macro deck. reltol 3e-4 in place of 1e-4 in the setpoint deck
+  (typ, code 7) stopped the same way at 25.4 us: the tolerance stays.
+- Park switch drawn (`signoff run signoff/tonpump_park.toml`): DRC traps met on the way: an ntap1 inside
+  ThickGateOx needs 0.62 um of NWell and 0.27 um of ThickGateOx round its Activ (NW.e1, TGO.a; the PCell draws
+  0.24); a lone 1 x 1 Metal1-Metal3 via stack is under the Metal1 and Metal2 minimum area (M1.d, M2.d); the ptap
+  ring's pieces leave a Metal1 notch at the corners (M1.b). Each is mended in the script.
+- Power-up (R10, `make powerup`): R10's premise did not hold. The review assumed MPARK's drain junction carries
+  C dV/dt (132 uA) while VDD ramps; in simulation MPARK's channel charges VOUT: PG stays below 67 mV, VOUT lags
+  VDD by about the hv PMOS threshold (up to 660 mV at slow, 1 us ramp), and the drain PNP's collector peaks at 27
+  to 46 nA (0.013 to 0.020 pC, nearly the same for 1 and 10 us ramps: the well's own capacitance charging). The
+  guard ring is drawn anyway. A first version of the deck ran both ramps with alterparam and reset: at fast
+  ngspice ended silently in the second run; fix: one ramp a run, set by the row's `at`.
+- Divider string (R13): it read 4.82 MOhm, not 4.4: rhigh's subcircuit passes w - 0.04 um and its model narrows
+  by 0.04 um more, so 0.5 um drawn is 0.42 um simulated. Lengths from 3238 ohm/um: `benches/dac.sp` gives 4.400
+  MOhm at typ (3.511 slow, 4.805 fast), tap ratios within 0.031 %.
+- Wake-up overshoot (R12): at PD release STRTOP steps from 0 to VDD while VOUT climbs at 0.25 V/us; 150 fF on TAP
+  with the string's own capacitance left TAP - REFF 100 mV short at the first decision past the target, and VOUT
+  peaked at 1.653 V at fast, code 1.5 V (setpoint copy cut to 5 us). Attempt A1, MIM caps across the main string's
+  three sections only (C x R 0.6 us): the kick no longer matched REFF and the lag grew to 45 mV with the
+  comparator clocked. A2, the same caps on both strings with 150 fF kept: 16 / 11 mV, VOUT peak 1.5375 V (+2.5 %).
+  B0-B2, no cap on TAP and REFF, the section caps trimmed: B2 (0.5 / 1.283 / 0.316 pF on both strings) gives a
+  lag of +0.5 / -0.8 mV at fast (codes 0 / 7; `benches/daclag.sp`), VOUT peak 1.529 V (+1.9 %). Costs: 4.2 pF of
+  MIM (~2800 um2); the kick on TAP now swings 0.49 V at fast, common-mode: the trip error with mismatch off stays
+  within 0.4 mV (R4's bound 2 mV).
+- rhigh mismatch mean (R11): the kit's mismatch sections centre rhigh's draw on +1 sigma, and mm_ok = 0 does not
+  remove the offset (gauss(1,1,0) = 1): sampled trip errors average +1.4 to +1.7 mV at TAP against 0.33 mV without
+  mismatch.
+- Mismatch deck cost (part 1): the ramp cut from +-0.1 V over 50 us to -60 / +80 mV at 8 mV/us over 17.5 us
+  (the 30 samples' trips lie within -26 / +35 mV of the target): one run 39.1 s and 21,221 time points against
+  96.6 s and 60,676; seed for seed the trips agree within one decision (2.2166 / 2.2164 V, 2.2086 / 2.2092 V),
+  under 4 % of sigma.
