@@ -23,7 +23,7 @@ LAYERS = {
 TEXT_DT = 25  # label datatype of each metal
 
 
-# ---------------------------------------------------------------- shared helpers
+# ---------------------------------------------------------------- drawing
 class Drawing:
     """One top cell in its own layout, with the kit's PCells placed into it."""
 

@@ -88,13 +88,13 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   know (a flattened source is v.xdut.vi_*), and measured none of them, so the power-down split by block was never
   printed. Fix: the right names, and each block's mean current from 2 to 4 us printed (i_*_pd_ua).
 - Pump diodes (R9): 12 um diodes (one finger, 0.15 um) with pumpsub's emitter areas from their drawn sources
-  (12 um x 0.34 um). Pump bench, first-cut drivers (`signoff sim build/lead/lead.toml pump --corner fast`, a
-  scratch configuration of the schematics): substrate charge 0.18 / 0.17 % clocked without a break and 0.076 /
+  (12 um x 0.34 um). Pump bench, first-cut drivers (`signoff sim` of the pump bench at fast on a
+  configuration of the schematics): substrate charge 0.18 / 0.17 % clocked without a break and 0.076 /
   0.042 % one cycle in ten (1.5 / 2.2 V), peak source-well forward bias 720 / 712 mV, against 8.2 to 11.1 % with
   the 3 um diodes.
 - Comparator clock (R8): CKC delayed on its rising edge by an rhigh RC (0.5 um x 494 um; its own distributed
   capacitance is the C) into a footed dynamic stage that is precharged, and the RC reset, while the gated clock is
-  low. Clkgen bench (`signoff sim build/lead/lead.toml clkgen --corner typ|slow|fast`): CKC rises 19.9 / 23.8 /
+  low. Clkgen bench (`signoff sim` at typ, slow and fast, schematics): CKC rises 19.9 / 23.8 /
   13.8 ns after CLK (typ / slow / fast), falls 0.5 to 1.2 ns after it. Tried first: a plain inverter behind the RC
   (15 ns, but 1.6 uA at typ and 3.3 uA at fast of crowbar current through its slow input), and the dynamic stage
   without the reset (at typ and fast the RC was not discharged in the 50 ns low half, and the delay collapsed).
