@@ -1,18 +1,10 @@
-* tonpump_dac: the feedback divider. An rhigh string of 4.4 MOhm from STRTOP to VSS, tapped at fraction
-* 0.6 / (1.5 + 0.1 k) for code k, so TAP = 0.6 V when VOUT = 1.5 + 0.1 k V; a one-hot transmission-gate mux
-* passes tap k to TAP. REFF is VREF through a replica of the tap's source (design review, R4): a second string of
-* the same segments and capacitors with both ends on VREF, tapped at tap 7 through one on-state gate, with seven
-* off gates of the mux's size on REFF, so that the comparator's kickback is common-mode.
-* The string is compensated (design review, R12): MIM capacitors across its three sections (top, taps, bottom)
-* in about the inverse ratio of their resistance, so that the taps follow VOUT at high frequency. Uncompensated,
-* with 150 fF on TAP, the wake-up at fast, code 1.5 V, had TAP - REFF 100 mV short at the first decision after
-* VOUT passed 1.5 V, and VOUT peaked at 1.653 V (+10.2 %); compensated, 2 mV and 1.529 V (+1.9 %).
-* STRTOP is fed from VOUT by the park block and sits at 0 V in power-down: the highest tap is then 0 V, and while
-* running 0.4 x VOUT <= 0.94 V, within the lv class for the mux.
-* Every segment is its own instance, never m, so that each draws its own mismatch. rhigh at w = 0.5 um is
-* 0.42 um wide in the simulation (the kit's subcircuit passes w - 0.04 um, its model narrows by 0.04 um more):
-* 3238 ohm/um at 1360 ohm/sq. Lengths: R / 3238 ohm/um less the two 160 ohm end resistances of the kit model.
-* benches/dac.sp: 4.400 MOhm at typ (3.511 slow, 4.805 fast), tap ratios within 0.031 % at every corner.
+* tonpump_dac: feedback divider, 4.4 MOhm rhigh string, eight taps, one-hot mux, REFF replica
+* Tap k at 0.6 / (1.5 + 0.1 k) of STRTOP. REFF is VREF through a replica of the tap's source (R4): a second string
+* with both ends on VREF, tapped at tap 7 through one on-state gate and seven off gates, the same caps, so that the
+* comparator's kick is common-mode. STRTOP is 0 V in power-down; running, the highest tap is <= 0.94 V (lv).
+* Segments are single instances (own mismatch). rhigh at w = 0.5 um is 0.42 um in the simulation (subcircuit
+* w - 0.04 um, model 0.04 um more): 3238 ohm/um; lengths R / 3238 less the model's two 160 ohm ends.
+* benches/dac.sp: 4.400 MOhm at typ (3.511 slow, 4.805 fast), tap ratios within 0.031 %.
 .subckt tonpump_dac STRTOP VREF SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP REFF VDD VSS
 .param rpu={1360/0.42e-6} rend=320
 * bottom segment, VSS to tap 7 (fraction 0.2727): 1.2 MOhm
@@ -101,10 +93,8 @@ XDN6 Q6 VSS REFF VSS sg13_lv_nmos w=0.5u l=1u
 XDP6 Q6 VDD REFF VDD sg13_lv_pmos w=0.5u l=1u
 
 * ---- compensation: each section bridged by a MIM cap, the same on both strings ----
-* C x R of 0.60 us (bottom), 0.72 (taps) and 0.83 (top): the sections above each node carry more than the inverse
-* ratio, for the string's own capacitance to substrate and the mux's on each tap node. Sized on a 0.25 V/us ramp
-* of STRTOP (the climb at fast, code 1.5 V), comparator clocked: TAP - REFF within 2 mV of 0.6 / target x STRTOP
-* - VREF at codes 0 and 7, typ, slow and fast (23 and 36 mV at fast uncompensated, with 150 fF on TAP)
+* C x R of 0.60 us (bottom), 0.72 (taps) and 0.83 (top), so that taps 0 and 7 follow a climbing VOUT (R12):
+* wake-up at fast peaks at 1.539 V at code 1.5 V and 2.256 V at 2.2 V (1.653 V uncompensated)
 XKB T7 VSS cap_cmim w=18.2u l=18.2u
 XKM T0 T7 cap_cmim w=29.19u l=29.19u
 XKT T0 STRTOP cap_cmim w=14.46u l=14.46u
@@ -124,8 +114,10 @@ CWLMB RR VSS 8.6f
 CWLMT Q0 VSS 2.69f
 CWLTB VREF VSS 2.12f
 CWLTT Q0 VSS 0.66f
-* No cap of its own on TAP or REFF: the compensation holds tap 0 and tap 7 at 0.68 and 0.75 pF, and the kick
-* reaches that through the mux. TAP and REFF swing up to 0.49 V at the clock edges (fast, code 0; 0.09 V with
-* 150 fF), common-mode: the mismatch deck's trip error stays within 0.4 mV at TAP, codes 0 and 7, slow and fast.
-* A cap on TAP loads the selected tap alone, which the fixed compensation cannot follow over the codes.
+* equal caps on TAP and REFF: 150 fF hold the comparator's kick; without them the middle taps, which the section
+* caps do not hold, tripped 26 mV (TAP) late at codes 1 and 2 and not at all within 80 mV at codes 3 to 6
+* (mismatch deck, mismatch off, typ). With them, typ: trip error +0.5 to +0.6 mV at codes 0, 6 and 7, -1.6 to
+* -5.7 mV at codes 1 to 5 (design notes)
+XCT TAP VSS cap_cmim w=10u l=10u
+XCR REFF VSS cap_cmim w=10u l=10u
 .ends tonpump_dac

@@ -156,3 +156,13 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   (the 30 samples' trips lie within -26 / +35 mV of the target): one run 39.1 s and 21,221 time points against
   96.6 s and 60,676; seed for seed the trips agree within one decision (2.2166 / 2.2164 V, 2.2086 / 2.2092 V),
   under 4 % of sigma.
+- Divider compensation and the middle codes: with the section caps of R12's fix and no cap on TAP or REFF, the
+  mismatch deck with mismatch off at typ tripped at +0.5 mV (TAP) at codes 0 and 7, but +26 mV at codes 1 and 2
+  and not at all within the +80 mV ramp at codes 3 to 6; the wakeup deck at code 2.0 V settled at 2.09 V. Cause:
+  the caps hold only taps 0 and 7, where the replica (tapped at tap 7) matches; a middle tap sees the kick through
+  its own resistance to them, which the replica does not follow. Attempts: 150 fF back on TAP and REFF (kept):
+  +0.48 / -1.65 / -4.94 / -5.73 / -4.67 / -2.28 / +0.57 / +0.55 mV at codes 0 to 7; 300 fF: +1.12 / -2.55 /
+  -4.66 / -5.20 / -4.67 / -3.00 / -0.34 / +0.98 mV. The first cut's uncompensated string gave +0.98 to +1.27 mV
+  at every code. With the 150 fF the wake-up at fast still peaks at 1.539 V at code 1.5 V and 2.256 V at 2.2 V
+  (setpoint deck cut to 5 and 12 us). The middle codes' error, -17 mV at the output at code 3, is on the pending
+  list against the comparator's 2 mV budget; the set point's +-4 % holds.
