@@ -1,19 +1,120 @@
-Design review cases that held for the plan
-==========================================
+tonpump design review
+=====================
 
-Cases from the second review of the plan (read from the plan and the specification, nothing simulated), entered
-where they held, each with what the project did about it.
+The reviews' findings (R1 to R7 on the plan, R8 to R13 on the first cut, case 1 of the second review of the
+plan), each with its failing case, its severity, the fix or the reason for none, and the test or run that covers
+it with its result. Severity: *high*, a locked row of the specification fails; *medium*, a budget or an own row
+fails, or the design works only by luck; *low*, a figure is wrong in a comment or a document. A result names the
+run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's results.
 
-Case 1: a code change after READY must re-target
-------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 24 40
 
-Once READY is high the sequencer's clock is gated off at its root (design review, R1), so any output taken
-from a flop freezes until PD. A one-hot SEL held in a register would then keep the old tap, and VOUT would stay
-at the old set point with READY still high, although the port table promises that a change of CODE re-targets.
-
-What the project did: ``rtl/tonpump_seq.sv`` decodes ``sel`` from ``code`` in an ``always_comb`` block with no
-flop, so SEL follows CODE with the clock stopped. An Icarus case, ``tests/test_seq.py`` with
-``tests/cases/seq_code_change_tb.sv``, runs the RTL to READY at code 0, checks that the gated clock has stopped,
-changes CODE to 7 and checks that SEL follows. The self-checking cocotb case that changes CODE after READY
-and checks SEL belongs to the sequencer's cocotb bench, which is not built yet; the case is on
-``signoff/pending`` under ``cocotb_code_change_after_ready``.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - R1
+     - Each of the sequencer's flops takes ~0.26 uA of clock power at 10 MHz: 3 to 5 uA with PD high against
+       the 1 uA power-down row; d_cosim draws nothing, so no deck shows it.
+     - high
+     - The sequencer's clock gated at its root while PD is high and once READY is set; its standard cells as
+       transistors on the measured VDD in the powerdown and setpoint (code 2.0 V) decks.
+     - ``benches/powerdown.sp``, row idd_pd; ``benches/setpoint.sp`` at code 5, row idd, ``i_seq_ua``.
+       CI: @IDD_PD@; idd @IDD@ with the cells' share @ISEQ@.
+   * - R2
+     - The loop's sign was not fixed at the block boundaries: a clkgen that pumps on ABOVE = 1 runs VOUT to its
+       open-circuit 4.5 to 6 V, and READY rises on the first decision.
+     - high
+     - clkgen takes ABOVE and latches RUN and not ABOVE; ABOVE = 1 when TAP > REFF.
+     - ``benches/clkgen.sp``, rows clkgen_pattern and clkgen_hold, every corner; setpoint's vmax_wake (rows
+       vmax_wake_1v5, vmax_wake_2v2) and vout_at_ready. CI: @CLKGEN@; vmax_wake @VMAX@.
+   * - R3
+     - The pump diodes' vertical PNPs lose charge to the substrate, unseen by the MOS model and by extraction.
+     - high
+     - pumpsub, one kit pnpMPA a diode (and one for the park switch's drain, R10), in every whole-macro deck;
+       substrate charge budget 2 %.
+     - ``benches/pump.sp``, rows pump_subst_* and pump_vfwd_* (R9). CI: @SUBST@.
+   * - R4
+     - Comparator kickback on the ~1 MOhm tap: 10 to 36 mV at TAP with an ideal VREF.
+     - high
+     - REFF through a replica of the tap's source with equal caps, so that the kick is common-mode.
+     - ``benches/mismatch.sp`` with mismatch off, row trip_codes (every code, typ) and the set-point rows.
+       CI: @TRIP@. Since R12's compensation the middle codes miss the 2 mV budget (pending, design notes).
+   * - R5
+     - The pump's budget was open-circuit; loaded at slow the planned pump could stop below 2.112 V at 2 uA.
+     - high
+     - A loaded budget at slow with bcs caps: >= 3.2 uA into 2.2 V and >= 8 uA into 1.5 V.
+     - ``benches/pump.sp`` at slow, rows pump_iout_1v5_slow, pump_iout_2v2_slow; row vout_2v2_2ua.
+       CI: @IOUT@.
+   * - R6
+     - The efficiency stretch did not close on the plan's budgets (11.8 %).
+     - medium
+     - Block budgets: comparator <= 1.0 uA, clkgen <= 0.5 uA, drivers and plates <= 1.5 uA, the sequencer's
+       clock stopped after READY.
+     - ``benches/setpoint.sp`` per-block currents (``i_*_ua``) and the efficiency stretch at code 7.
+       CI: @EFF@. clkgen draws more than its 0.5 uA share since R8's delay and the wider dead time (design
+       notes); the total keeps its margin.
+   * - R7
+     - PD rising while regulating: the shifter may stick at VOUT = 2.35 V, VDD = 1.08 V; a string opened at
+       its bottom lifts lv devices to VOUT; RUN falling may leave PHI1 high.
+     - high
+     - The string opened at its top by an hv PMOS; the shifter sized for the worst flip; clkgen's latches
+       cleared while RUN is low.
+     - ``benches/park.sp`` (signoff/tonpump_park.toml: t_park; flips printed), row clkgen_runlow;
+       ``make pdentry`` (doc/sweeps.md). tonpump_park CI: @TPARK@.
+   * - R8
+     - The comparator decided on the drivers' edges: 1 fF of PHI-to-TAP coupling is ~8 mV at TAP, and a
+       shared ground adds the drivers' current to the reference.
+     - medium
+     - CKC delayed ~20 ns on its rising edge by a reset rhigh RC into a footed dynamic stage (clkgen); TAP and
+       REFF as a pair away from the PHI lines; clkdrv on its own straps.
+     - Row clkgen_ckc_delay (8 to 38 ns, every corner). CI: @CKC@. ``make handover``
+       (``benches/handover.sp``, 0.5 fF from each PHI line to TAP and 1 ohm of shared ground): @HANDOVER@.
+   * - R9
+     - 3 um pump diodes conducted at 0.8 to 0.93 V of source-well bias: 8 to 11 % substrate loss at fast;
+       clkdrv's header claimed 3 to 10 ns edges.
+     - high
+     - 12 um diodes, pumpsub's areas from the drawn sources; split-gate drivers with slewed turn-on and wide
+       NMOS; clkgen's dead time 2.4 to 4.4 ns; clkdrv's header from its bench; guard rings drawn.
+     - Rows pump_subst_*, pump_vfwd_* (continuous and one cycle in ten), phi_overlap (``benches/phases.sp``);
+       signoff/tonpump_clkdrv.toml (clkdrv_dead_time). CI: @PUMP@; phi_overlap @PHI@.
+   * - R10
+     - Power-up with PD high: MPARK's drain junction in the VOUT well was expected to carry C dV/dt into the
+       substrate; no deck ramped VDD.
+     - low (the premise did not hold)
+     - A pnpMPA for MPARK's drain in pumpsub; a VSS p+ ring round the park well (drawn).
+     - ``make powerup`` (``benches/powerup.sp``, row powerup_follow, slow and fast, 1 and 10 us ramps):
+       VOUT within 0.01 mV of VDD 10 us after the ramp; MPARK's PNP collects 0.013 to 0.020 pC (doc/sweeps.md).
+   * - R11
+     - The mismatch row's spread (11.8 mV at VOUT) was below the comparator bench's own (4.35 mV at TAP, ~17 mV
+       expected at VOUT).
+     - medium
+     - None needed: decomposed, nothing is left unsampled.
+     - ``make r11`` (30 seeds each, typ, code 7, the compensated divider without the TAP caps): full deck 16.2 mV
+       sigma at VOUT (4.41 mV at TAP); divider and park mismatch off 18.1 mV; comparator bench with the dac's
+       source networks 4.95 mV. The dac's networks explain none of the old gap; the full deck's figure holds in
+       the macro. Row vout_2v2_3sigma, CI: @MM@.
+   * - R12
+     - Wake-up overshoot at fast, code 1.5 V: VOUT peaked at 1.640 V (+9.3 %): TAP lagged the climb.
+     - medium
+     - A compensated divider: MIM caps across the string's three sections on both strings, 150 fF kept on TAP
+       and REFF.
+     - Rows vmax_wake_1v5 and vmax_wake_2v2 (<= target + 5 %, every corner); ``benches/daclag.sp`` (lag at TAP
+       on a 0.25 V/us climb). Setpoint cut to 5 and 12 us at fast: 1.539 V and 2.256 V. CI: @VMAX@.
+       Three attempts are in the design notes.
+   * - R13
+     - The divider read 4.82 MOhm, not 4.4: rhigh is 0.42 um wide in the simulation at 0.5 um drawn.
+     - low
+     - Segment lengths from the effective width; comments from the simulation.
+     - ``benches/dac.sp``, rows dac_rstring_typ and dac_ratio. CI: @DAC@.
+   * - Case 1
+     - A code change after READY must re-target, but the sequencer's clock is gated off once READY is set: a SEL
+       held in a flop would freeze.
+     - high
+     - ``rtl/tonpump_seq.sv`` decodes SEL from CODE in an ``always_comb`` block, with no flop.
+     - Icarus case ``tests/test_seq.py`` with ``tests/cases/seq_code_change_tb.sv``: runs to READY at code 0,
+       checks the gated clock has stopped, changes CODE to 7, checks SEL follows: passes in CI's pytest. The
+       cocotb case belongs to the sequencer's cocotb bench, not built yet (pending).

@@ -166,3 +166,11 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   at every code. With the 150 fF the wake-up at fast still peaks at 1.539 V at code 1.5 V and 2.256 V at 2.2 V
   (setpoint deck cut to 5 and 12 us). The middle codes' error, -17 mV at the output at code 3, is on the pending
   list against the comparator's 2 mV budget; the set point's +-4 % holds.
+- Drivers re-balanced: the AN pull-up at 0.6/0.5 um (the dead-time fix above) raised the pump's peak forward
+  bias at typ to 796 mV (row bar 800) and the substrate charge at fast to 0.83 % (`signoff sim
+  signoff/tonpump.toml pump --corner typ,slow,fast`): a faster NMOS turn-on drives the diodes harder. Fix: AN's
+  pull-up back to 0.3/0.5 um and AP's pull-down 0.3/3 um, so the dead time comes from a later PMOS turn-on
+  instead. Schematic runs: forward bias at most 743 mV, substrate at most 0.24 %, phi_overlap 4.5 / 3.5 / 5.7 %
+  (typ / slow / fast), output current unchanged (10.85 uA at slow into 2.2 V); `signoff run
+  signoff/tonpump_clkdrv.toml` (drawn): dead time 2.61 / 2.33 / 2.78 ns, PASS. Tried on the way: AP's pull-down
+  at 1 um (dead time 1.69 ns at slow) and 2 um (2.03 ns).
