@@ -7,10 +7,10 @@ clocked StrongARM comparator lets a five-stage pump run only in the cycles after
 below the 0.6 V reference. A SystemVerilog sequencer, acting in the transistor decks through ngspice's d_cosim,
 parks the output in power-down and raises READY 32 cycles after the output first reaches its set point.
 
-This is a first cut: every block is a hand-written transistor circuit, and the whole macro meets the locked rows
-it has benches for at the three corners on the schematic; the layout, the Python model and the sequencer's own
-benches follow. What is not met or not built yet is on
-`signoff/pending`.
+Every block is a hand-written transistor circuit. The pump, its clock drivers and the park switch with its level
+shifter are drawn by one klayout.db script on the kit's PCells (`layout/tonpump_layout.py`), clean in DRC, matched
+in LVS, and simulated extracted in every whole-macro row; the other blocks are schematics. The Python model and
+the sequencer's own benches and flow follow. What is not met or not built yet is on `signoff/pending`.
 
 ## Block diagram
 
@@ -19,10 +19,10 @@ benches follow. What is not met or not built yet is on
              │       ┌──────────┐ P1,P2 ┌────────┐ PHI1,PHI2 ┌──────────────────┐ VOUT
              │ RUN ─►│ clkgen   ├──────►│ clkdrv ├──────────►│ pump, 5 stages   ├──┬──► switch gates
              │       │ non-ovl. │       └────────┘           │ 6 lv PMOS diodes │  │   (20 pF, 1 uA)
-             │ ┌────►│ EN latch ├─ CKC ──────┐               │ 5 x 3 pF cmim    │  │
-             │ │     └──────────┘            ▼               └───────┬──────────┘  ├── reservoir 80 pF
+             │ ┌────►│ EN latch ├─ CKC (+20 ns) ┐            │ 5 x 3 pF cmim    │  │
+             │ │     └──────────┘               ▼            └───────┬──────────┘  ├── reservoir 80 pF
              │ │ ABOVE         ┌──────────────────┐          N1..N5  │ pumpsub:     │
-             │ └───────────────┤ comp  StrongARM  │◄─ REFF           │ 6 pnpMPA     │
+             │ └───────────────┤ comp  StrongARM  │◄─ REFF           │ 7 pnpMPA     │
              │                 │ + SR latch       │◄─ TAP            │ (substrate)  │
              │                 └──────────────────┘                                 │
              │                 ┌──────────────────┐  STRTOP  ┌──────────────────┐   │
