@@ -51,7 +51,7 @@ build/rtl/tonpump_seq_syn.v: $(RTL)
 build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_syn.v tonpump/v2spice.py
 	$(PYTHON) -m tonpump.v2spice $< $(CELLS_SPICE) tonpump_seq_cells $(SEQ_PORTS) > $@.tmp && mv $@.tmp $@
 
-run: pydeps rtl
+run: pydeps rtl layout
 	@mkdir -p build/run
 	set -o pipefail; signoff sim $(CONFIG) wakeup --corner typ --out build/run/sim | tee build/run/run.log
 	$(PYTHON) -m tonpump.plot $$(ls build/run/sim/spec/wakeup/typ*/wakeup.raw | head -n 1) \
