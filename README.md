@@ -61,7 +61,8 @@ Limits are the specification's; **bold** is outside its limit.
 The runs of the two rows that first failed in CI (fast, code 1.5 V; two mismatch samples) and their fixes are
 in `doc/design-notes.md`.
 
-Wake-up at typ, code 2.0 V (`make run`, commit f53a1af's decks; written by `tonpump/plot.py`):
+Wake-up at typ, code 2.0 V (`make run` at commit 25b3885, pump, drivers and park block extracted: t_wake 6.01 us, final
+value 2.0073 V; written by `tonpump/plot.py`):
 
 ![VOUT from PD falling, typ, code 2.0 V](doc/vout_wakeup_typ.png)
 
