@@ -5,11 +5,15 @@ tonpump setpoint: the whole macro regulating from PD falling; figures over whole
 * whole regulation cycles it used (at least 10, or the run fails).
 * Also printed here for the design review: vmax_wake (max VOUT from PD falling to the end, V; R2: below target
 * + 5 %), vout_at_ready (V; R2: READY only after VOUT has reached 98 % of target) and each block's supply current
-* from READY to the end (R6; uA). The run is 80 us long: at fast, code 1.5 V, a regulation cycle lasts ~6 us,
-* and the window after READY must hold at least 10 of them. At code 2.0 V (typical only; READY at ~9.4 us, a
-* cycle ~2.7 us) 50 us give ~15 cycles: that run holds the sequencer's cells and is the longest of all.
+* from READY to the end (R6; uA).
+* Run length: READY plus 13 regulation cycles: the measure's 10, up to one before the first starts, and 2 spare.
+* READY / longest cycle (us) from runs of this deck, by corner (told apart by its supply) and code:
+*   slow, 1.08 V:  1.5 V  7.55 / 1.1   2.2 V 13.75 / 0.7   2.2 V at 2 uA 14.65 / 0.5
+*   typ, 1.2 V:    1.5 V  6.05 / 1.9   2.2 V  9.75 / 1.4   2.0 V (the cells' run) 8.55 / 1.5
+*   fast, 1.32 V:  1.5 V  5.05 / 2.9   2.2 V  7.75 / 2.2
+* A run too short for 10 cycles fails in the measure; it never passes on fewer.
 .param code=5 iload=1u
-.param tstop={code == 5 ? 50u : 80u}
+.param tstop={vdd < 1.14 ? 24u : vdd < 1.26 ? (code < 4 ? 31u : 28u) : (code < 4 ? 43u : 37u)}
 .include $ROOT/ip/tonpump.spice
 
 Vdd vdd 0 {vdd}
@@ -33,7 +37,7 @@ Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 * the sequencer's standard cells as transistors on the measured VDD (R1), at code 2.0 V, the point of the supply-
 * current row: the same CLK, PD, CODE and the macro's inner ABOVE net, outputs unloaded; d_cosim, which drives the
 * macro, draws nothing. They change nothing the loop sees, and their ~600 transistors make a run several times
-* longer (the idd run at typ took over 40 minutes alone against 9 without them), so the other codes leave them
+* longer (at typ, 28 us: 35 CPU-minutes with them, 7 without them at code 2.2 V), so the other codes leave them
 * out: there the figures lack only the cells' current, leakage once READY has gated their clock (the powerdown
 * deck gives 0.40 uA at fast, 85 C), which the efficiency stretch at code 2.2 V does not count
 .if (code == 5)
@@ -52,12 +56,16 @@ Iload vl 0 {iload}
 * abstol 100 pA, vntol 10 uV (the currents judged are 1000 times larger) and cshunt 1 fF from every node to
 * ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
 * CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
-* d_cosim bridges); see the design notes
+* d_cosim bridges); see the design notes. Steps bounded to 2 ns: the setpoint run at slow, code 2.2 V, 2 uA
+* stopped with 'Timestep too small' at a pumpsub pnpMPA at 4.17 us without it (design notes)
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
-.tran 5n {tstop}
+.tran 5n {tstop} 0 2n
+.csparam vtgt_c={1.5 + 0.1*code}
+.csparam vhc={vdd/2}
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(vi_seq) i(v.xdut.vi_clkgen)
 + i(v.xdut.vi_clkdrv) i(v.xdut.vi_pump) i(v.xdut.vi_park) i(v.xdut.vi_dac) i(v.xdut.vi_comp)
++ v(xdut.tap) v(xdut.reff) v(xdut.ckc) v(xdut.above)
 run
 let vout = v(vout)
 let clk = v(clk)
@@ -70,6 +78,18 @@ write setpoint.raw vout clk phi1 ready pd ivdd iload
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran vout_at_ready find v(vout) when v(ready)=0.6 rise=1
 meas tran vmax_wake max v(vout) from=1u
+* R12: the tap's lag in the climb, at the first CKC rising edge after VOUT crosses its target: what an ideal
+* divider gives the comparator there, fraction x VOUT - VREF, less what it is given, TAP - REFF (mV at TAP);
+* and VOUT when ABOVE first rises
+meas tran t_cross when v(vout)=$&vtgt_c rise=1
+meas tran t_ck when v(xdut.ckc)=$&vhc rise=1 td=$&t_cross
+let t_lag = t_ck - 1n
+let lagv = (0.6/vtgt_c)*v(vout) - 0.6 - v(xdut.tap) + v(xdut.reff)
+meas tran lag find lagv at=$&t_lag
+meas tran t_above when v(xdut.above)=$&vhc rise=1 td=1u
+meas tran vout_at_above find v(vout) at=$&t_above
+let tap_lag_mv = 1e3*lag
+echo "tap_lag_mv = $&tap_lag_mv"
 meas tran i_seq avg i(vi_seq) from=t_ready
 meas tran i_clkgen avg i(v.xdut.vi_clkgen) from=t_ready
 meas tran i_clkdrv avg i(v.xdut.vi_clkdrv) from=t_ready

@@ -174,3 +174,16 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   (typ / slow / fast), output current unchanged (10.85 uA at slow into 2.2 V); `signoff run
   signoff/tonpump_clkdrv.toml` (drawn): dead time 2.61 / 2.33 / 2.78 ns, PASS. Tried on the way: AP's pull-down
   at 1 um (dead time 1.69 ns at slow) and 2 um (2.03 ns).
+- Setpoint run length (CI time): the runs held 13 to 52 regulation cycles after READY where the measure needs
+  10; about 90 % of the time is the devices' evaluation, ~300 time points a 100 ns cycle when idle and ~610 a
+  pump cycle. Fix: each run READY plus 13 of its corner's and code's longest cycles (24 to 43 us, by corner
+  through the supply and by code); against the full windows vavg moved by at most 0.1 mV, ripple 0.34 mV, idd
+  0.06 uA, efficiency 0.08 points. The setpoint bench went from ~193 to ~87 CPU-minutes. Looser solver settings
+  were tried and dropped: ngspice sets trtol to 1 for XSPICE (d_cosim) and `set xtrtol=7` halved the time points,
+  but four of six runs stopped with 'Timestep too small' at the comparator clock's edge; reltol 3e-4 stopped too.
+- Setpoint at slow, code 2.2 V, 2 uA (row vout_2v2_2ua) stopped with 'Timestep too small' at 4.17 us, during
+  wake-up, naming pumpsub's pnpMPA xq0, 24.5 ns after a CLK rise as the comparator clock rises; more Newton
+  iterations and the Sparse solver stopped there too. A 6 us cut at that point: a 2 ns step bound, a 1 ns one,
+  cshunt 3 fF and reltol 5e-5 each ran through, the 2 ns bound for 8 % more time a microsecond. Fix: the 2 ns bound
+  (as the mismatch deck) in the setpoint and wakeup decks. The first cut's 80 us setpoint deck on the core of the
+  time also stopped at typ, code 1.5 V, at 37.07 us, at the same pnpMPA.
