@@ -55,7 +55,8 @@ Cbp2 xbp.phi2 tapbp 0.5f
 .csparam vsup={vdd}
 .csparam vtg={vtgt}
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
-.tran 5n {tr} uic
+* 1 ns step limit: without it the run at slow stopped at 0.57 us with "Timestep too small" in copy bp's pnpMPA
+.tran 5n {tr} 0 1n uic
 .control
 save v(vout) v(aba) v(abb) v(abap) v(abbp) v(ckund) v(ckb) v(ckbp)
 run

@@ -187,3 +187,9 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   cshunt 3 fF and reltol 5e-5 each ran through, the 2 ns bound for 8 % more time a microsecond. Fix: the 2 ns bound
   (as the mismatch deck) in the setpoint and wakeup decks. The first cut's 80 us setpoint deck on the core of the
   time also stopped at typ, code 1.5 V, at 37.07 us, at the same pnpMPA.
+- Hand-over deck (R8): on the tree before the 150 fF went back on TAP and REFF, the planted copy (0.5 fF from
+  each PHI line to TAP, 1 ohm of ground shared by clkdrv and the comparator) on the delayed CKC tripped 2.7 to
+  4.2 mV early at TAP (`make handover`). Cause: TAP and REFF had only the section caps, and the comparator's own
+  kick as CKC rises moved TAP - REFF by +8.3 mV. With the 150 fF the same copy gives +0.17 mV at slow (+8.3 mV
+  became +1.7 mV); coupling alone +0.17 mV, shared ground alone +0.82 mV. The deck also stopped with 'Timestep
+  too small' in a pumpsub pnpMPA (0.57 us at slow, 9.37 us at typ); a 1 ns step bound ended both.

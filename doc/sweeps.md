@@ -3,10 +3,10 @@
 The sweeps outside CI, each its own configuration in `sweeps/`. Each section names the run that made its
 figures. The drawn blocks (pump, clkdrv, park) are extracted (`make layout`); the others are schematics.
 
-## Crossings (issue 7, part 7)
+## Crossings
 
-`signoff run sweeps/crossings.toml --out build/hE/crossings` (`make crossings` writes to build/sweeps/crossings):
-SIGNOFF PASS, 14 of 14 rows met, 41 runs one at a time (-j 1) in 20 min.
+`signoff run sweeps/crossings.toml -j 1 --out build/hE/crossings2` (`make crossings` writes to
+build/sweeps/crossings), on commit 25b3885: SIGNOFF PASS, 14 of 14 rows met, 41 runs in 1103 s.
 
 Corners beyond the three of the lock: ss_hot_lv (ss, 85 C, 1.08 V), ff_hot_lv (ff, 85 C, 1.08 V), ff_cold_hv
 (ff, 0 C, 1.32 V), ss_wcs (ss, 0 C, 1.08 V, wcs res, cap and hbt), ff_bcs (ff, 85 C, 1.32 V, bcs), sf_lv and
@@ -16,11 +16,11 @@ fs_lv (27 C, 1.08 V, for the comparator and the shifter). typ is the reference. 
 |---|---|---|---|---|---|---|---|---|---|
 | clkgen_pattern (errors) | <= 0 | - | 0 | 0 | 0 | 0 | 0 | - | - |
 | clkgen_ckc_delay (ns) | 8 to 38 | - | 21.91 | 14.00 | 16.47 | **36.91** | **9.23** | - | - |
-| phi_overlap (%) | <= 10 | - | 6.09 | 7.99 | 7.75 | 5.19 | 8.57 | - | - |
-| clkdrv_dead (ns) | >= 2 | - | 2.24 | 2.47 | 2.64 | 2.26 | 2.62 | - | - |
-| pump_subst_15 (%) | <= 2 | - | 0.878 | 0.072 | 0.029 | 0.009 | 0.772 | - | - |
-| pump_subst_22 (%) | <= 2 | - | 0.290 | 0.009 | 0.004 | 0.020 | 0.667 | - | - |
-| pump_iout_22 (uA) | >= 3.2 | - | 14.04 | 18.06 | 24.50 | 12.97 | 24.33 | - | - |
+| phi_overlap (%) | <= 10 | - | 4.60 | 5.83 | 5.82 | 4.19 | 5.74 | - | - |
+| clkdrv_dead (ns) | >= 2 | - | 2.46 | 2.66 | 2.73 | 2.33 | 2.78 | - | - |
+| pump_subst_15 (%) | <= 2 | - | 0.481 | 0.040 | 0.004 | 0.012 | 0.255 | - | - |
+| pump_subst_22 (%) | <= 2 | - | 0.183 | 0.013 | 0.013 | 0.034 | 0.232 | - | - |
+| pump_iout_22 (uA) | >= 3.2 | - | 13.93 | 17.96 | 24.45 | 12.90 | 24.31 | - | - |
 | dac_ratio (%) | <= 0.3 | - | 0.003 | 0.005 | 0.011 | 0.015 | 0.041 | - | - |
 | comp_decision_rise (ns) | <= 10 | 1.29 | 2.01 | 1.43 | 0.93 | 1.90 | 1.10 | 1.60 | 1.53 |
 | comp_decision_fall (ns) | <= 10 | 1.22 | 1.89 | 1.36 | 0.88 | 1.78 | 1.05 | 1.51 | 1.43 |
@@ -32,12 +32,16 @@ fs_lv (27 C, 1.08 V, for the comparator and the shifter). typ is the reference. 
 What failed: nothing. The closest row is the comparator clock's delay, an rhigh RC read by an nmos threshold:
 36.9 ns at ss_wcs against 38 (slow nmos, high R, large C, cold), 9.2 ns at ff_bcs against 8. The comparator's
 offset is the ramp's 0.1 mV step at every corner (0.04 mV is the first step above zero).
-The dac rows ran on the working copy of `ip/tonpump_dac.spice` and `benches/dac.sp` of that hour (helper hC's
-change, not committed).
+
+The clock and pump rows stand at the five unskewed crossings. Scratch configurations of the same rows at the
+skewed ones, not rows (the clock rows with the clock drivers before 67ffb9d, the pump rows on 25b3885), all met: clkgen_pattern 0 errors; clkgen_ckc_delay 24.4 ns (sf_lv), 20.6 (fs_lv), 32.9 (sf, 0 C,
+1.08 V, wcs); phi_overlap 5.3 to 6.9 %; clkdrv_dead 2.28 to 2.46 ns; pump_subst_15 0.0002 / 0.005 %,
+pump_subst_22 0.024 / 0.025 %, pump_iout_22 15.4 / 13.5 uA (sf_lv / fs_lv).
 
 ## PD entry (design review R7)
 
-`signoff run sweeps/pdentry.toml --out build/hE/pdentry`: SIGNOFF PASS, 3 of 3 rows met at 9 runs (3 corners x
+`signoff run sweeps/pdentry.toml -j 1 --out build/hE/pdentry`, on the tree of commit 4c31f8b (before the dac's
+150 fF on TAP and REFF, 38e2539, and the clock drivers' change, 67ffb9d): SIGNOFF PASS, 3 of 3 rows met at 9 runs (3 corners x
 3 phases), one at a time (-j 1) in 37 min. Whole macro at code 2.2 V, PD rising mid-PHI1
 (phase 0), mid-PHI2 (1) and idle (2). Levels after PD are read 2 us after PD rising.
 
@@ -60,17 +64,66 @@ reset when RUN falls: the same common-mode step of 0.45 to 0.5 V at every CKC fa
 the two cycles read, at 12.0 and 13.0 us).
 At the other phases the lv peak is the dac's top tap T0 at its regulating level when PD rises. VOUT 2 us after PD is 0.8 mV under
 VDD (the 1 uA load through the park switch). idd_pd is the powerdown deck's (R1), not this sweep's.
+On 25b3885 (150 fF on TAP and REFF), phase 1 rerun alone (`signoff sim sweeps/pdentry.toml pdentry --corner C
+--at phase=1`): t_park 0.288 / 0.473 us, TAP peak 0.680 / 0.656 V, lv peak 0.883 / 0.877 V (T0), PHI peak from
++100 ns 0.23 / 0.0001 mV (fast / slow). The whole sweep was not rerun on 25b3885.
 
 ## Hand-over (design review R8)
 
-`signoff run sweeps/handover.toml --out build/hE/handover`. Four copies of clkgen, clkdrv and pump pumping every
+`signoff run sweeps/handover.toml -j 1` (`make handover`). Four copies of clkgen, clkdrv and pump pumping every
 cycle into a held 2.2 V, each with its park block, dac (code 7) and comparator on one VOUT ramp, 0.8 mV at VOUT a
 decision. a, ap: comparator on the undelayed gated clock; b, bp: on clkgen's CKC (R8's fix); ap, bp: 0.5 fF
-from PHI1 and from PHI2 to TAP and 1 ohm of ground shared by clkdrv and the comparator. Rows on b and bp,
-within +-2 mV at TAP; a and ap printed for the review table.
+from PHI1 and from PHI2 to TAP and 1 ohm of ground shared by clkdrv and the comparator. Rows handover_trip_b and
+handover_trip_bp: trip_err_b_mv and trip_err_bp_mv within +-2 mV at TAP; a and ap are printed for the review
+table. Trip errors in mV at TAP, about 17 min a corner on one thread.
 
-HANDOVER_TABLE
+| run | tree | corner | a | b | ap | bp |
+|---|---|---|---|---|---|---|
+| `signoff run sweeps/handover.toml -j 1 --out build/hE/handover` | 4c31f8b | typ | 0.33 | 0.37 | -4.25 | **-2.90** |
+| | | slow | 0.55 | 0.60 | -4.91 | **-4.20** |
+| | | fast | 0.11 | 0.36 | -4.69 | **-2.69** |
+| `signoff run sweeps/handover.toml -j 1 --out build/hE/handover2` | 25b3885 | typ | stopped at 9.37 us | | | |
+| | | slow | stopped at 0.57 us | | | |
+| | | fast | 0.55 | 0.58 | 0.33 | 0.14 |
+| `signoff sim sweeps/handover.toml handover --corner slow --out build/hE/ho_slow_fix`, 1 ns step limit | 25b3885 | slow | 0.77 | 0.82 | 0.55 | 0.17 |
+| `signoff sim sweeps/handover.toml handover --corner typ --out build/hE/ho_typ_fix`, 1 ns step limit | 25b3885 | typ | 0.55 | 0.59 | 0.33 | 0.37 |
+
+What failed:
+- On 4c31f8b the planted copy bp missed at every corner (-2.7 to -4.2 mV; the undelayed ap -4.3 to -4.9 mV):
+  the comparator trips early. Scratch runs of copy bp alone at slow, with the clock drivers of 25b3885: with
+  the dac of 4c31f8b (no 150 fF on TAP and REFF) -4.20 mV, as in the four-copy run; with the dac of 25b3885
+  (150 fF on TAP and REFF, commit 38e2539) +0.17 mV. In the cycle from 5.05 us, TAP - REFF in copy bp moves by
+  +8.3 mV with the old dac and +1.7 mV with the new one as CKC rises (read 25 and 28 ns after CLK rises): the
+  comparator's kick on inputs with little capacitance of their own. So the 150 fF on TAP and REFF, landed for
+  the divider's settling, is also what holds R8's planted case. Which part of the planted fault (coupling or
+  ground) did it on 4c31f8b was not run apart; on 25b3885 at slow, coupling alone gives +0.17 mV and the
+  shared ground alone +0.82 mV (a scratch deck of the two).
+- On 25b3885 the deck stopped with "Timestep too small" in copy bp's pnpMPA at slow (0.57 us) and at typ
+  (9.37 us, after the trips; signoff counts the run as failed). A 1 ns step limit on `.tran` passed the slow
+  stall (a scratch copy run to 1.5 us); benches/handover.sp now has it. The sweep was not rerun whole with it:
+  slow and typ were rerun alone (rows above); fast is from handover2, without the limit.
 
 ## Power-up (design review R10)
 
-(filled by the lead)
+`signoff run sweeps/powerup.toml` (`make powerup`; deck `benches/powerup.sp`), on a copy of the configuration
+before the pump and clkdrv were drawn (the park block extracted, the other leaves schematics; first cut's
+drivers): VDD ramped from 0 to 1.32 V in 1 us and in 10 us, PD = VDD, CLK running at the ramping supply's level,
+code 5, 100 pF on VOUT (80 pF reservoir, 20 pF gate load), no load current. The sequencer stands as its
+synthesised cells on the ramping VDD in place of d_cosim, whose bridges are fixed to the final VDD; PD reaches RUN
+and PARK through two gates, with no clock. pumpsub holds MPARK's drain PNP, XQPARK (a = 3.04 pm2, p = 16.76 um,
+the drawn VDD strip). SIGNOFF PASS (row powerup_follow, +-20 mV).
+
+| corner | ramp | peak VDD - VOUT (mV) | MPARK PNP collector charge (pC) | its peak collector current (nA) | all pumpsub PNPs (pC) | VOUT - VDD 10 us after the ramp (mV) |
+|---|---|---|---|---|---|---|
+| slow (ss, 0 C, bcs) | 1 us | 660 | 0.0140 | 26.8 | 0.0547 | 0.000 |
+| slow | 10 us | 519 | 0.0133 | 3.6 | 0.0542 | 0.000 |
+| fast (ff, 85 C, wcs) | 1 us | 536 | 0.0197 | 45.8 | 0.0950 | -0.008 |
+| fast | 10 us | 355 | 0.0150 | 3.6 | 0.0918 | -0.008 |
+
+VOUT follows VDD at both corners and both ramps. R10's case assumed MPARK's drain junction carries C dV/dt
+(132 uA for 1 us) until the switch turns on; MPARK's channel carries it instead: its gate PG stays below 67 mV,
+VOUT stays within 2 mV of 0 V until VDD passes about 0.53 V and then follows (slow, 1 us, probed), so VOUT lags
+VDD by about the hv PMOS threshold and the drain junction never carries more than 46 nA. The collector charge is
+nearly the same for 1 us and 10 us: the well's own junction capacitance charged as VOUT rises, not injection.
+The VSS p+ ring round the park well (R10's fix) is drawn in tonpump_park. Not rerun since the pump and drivers
+were drawn.
