@@ -57,8 +57,9 @@ Iload vl 0 {iload}
 * ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
 * CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
 * d_cosim bridges); see the design notes. Steps bounded to 2 ns: the setpoint run at slow, code 2.2 V, 2 uA
-* stopped with 'Timestep too small' at a pumpsub pnpMPA at 4.17 us without it (design notes)
-.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
+* stopped with 'Timestep too small' at a pumpsub pnpMPA at 4.17 us without it; reltol 5e-5: with 1e-4 and the
+* bound, typ and slow at code 1.5 V stopped the same way at 8.07 and 6.67 us (design notes)
+.option method=gear reltol=5e-5 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
 .tran 5n {tstop} 0 2n
 .csparam vtgt_c={1.5 + 0.1*code}
 .csparam vhc={vdd/2}

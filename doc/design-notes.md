@@ -193,3 +193,8 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   kick as CKC rises moved TAP - REFF by +8.3 mV. With the 150 fF the same copy gives +0.17 mV at slow (+8.3 mV
   became +1.7 mV); coupling alone +0.17 mV, shared ground alone +0.82 mV. The deck also stopped with 'Timestep
   too small' in a pumpsub pnpMPA (0.57 us at slow, 9.37 us at typ); a 1 ns step bound ended both.
+- With the 2 ns bound, CI's setpoint runs at typ and slow, code 1.5 V, stopped with 'Timestep too small' at a
+  pumpsub pnpMPA at 8.07 and 6.67 us, during wake-up (clean-clone `.ci/run` of 44a05d6); the other six ran
+  through. Cut to 10 us, both ran through with reltol 5e-5 (vout_at_ready 1.5076 / 1.5096 V) and with cshunt
+  3 fF (1.5068 / 1.5047 V). Fix: reltol 5e-5 in the setpoint deck (a tighter tolerance, no added capacitance),
+  about a quarter more time a microsecond.
