@@ -72,7 +72,11 @@ run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's resu
      - CKC delayed ~20 ns on its rising edge by a reset rhigh RC into a footed dynamic stage (clkgen); TAP and
        REFF as a pair away from the PHI lines; clkdrv on its own straps.
      - Row clkgen_ckc_delay (8 to 38 ns, every corner). CI: @CKC@. ``make handover``
-       (``benches/handover.sp``, 0.5 fF from each PHI line to TAP and 1 ohm of shared ground): @HANDOVER@.
+       (``benches/handover.sp``, 0.5 fF from each PHI line to TAP and 1 ohm of shared ground): trip error at TAP, copies a / b / ap / bp (undelayed, delayed, planted undelayed, planted delayed):
+       0.55 / 0.59 / 0.33 / 0.37 mV at typ and 0.77 / 0.82 / 0.55 / 0.17 mV at slow (1 ns step bound), 0.55 /
+       0.58 / 0.33 / 0.14 mV at fast (without it); rows on b and bp within 2 mV met. Before the 150 fF went back
+       on TAP and REFF, bp missed by 2.7 to 4.2 mV and ap by 4.3 to 4.9 mV: the caps, not the delay, hold the
+       planted case now (doc/sweeps.md). The fast row has not been rerun with the step bound.
    * - R9
      - 3 um pump diodes conducted at 0.8 to 0.93 V of source-well bias: 8 to 11 % substrate loss at fast;
        clkdrv's header claimed 3 to 10 ns edges.
@@ -93,7 +97,7 @@ run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's resu
        expected at VOUT).
      - medium
      - None needed: decomposed, nothing is left unsampled.
-     - ``make r11`` (30 seeds each, typ, code 7, the compensated divider without the TAP caps): full deck 16.2 mV
+     - ``make r11`` (30 seeds each, typ, code 7, run on the compensated divider before the 150 fF went back on TAP and REFF, not rerun since): full deck 16.2 mV
        sigma at VOUT (4.41 mV at TAP); divider and park mismatch off 18.1 mV; comparator bench with the dac's
        source networks 4.95 mV. The dac's networks explain none of the old gap; the full deck's figure holds in
        the macro. Row vout_2v2_3sigma, CI: @MM@.

@@ -73,22 +73,32 @@ built yet is on `signoff/pending`.
 
 On a fresh machine with the kit under $PDK_ROOT and the tools below on PATH:
 
-    make run     # simulates the macro at typical, code 2.0 V, and writes a plot of VOUT from PD falling
-                 # (build/run/vout.png)
-    make test    # pytest, then `signoff run signoff/tonpump.toml`, then signoff/pending and the missed test cases
+    make run     # draws the core, simulates the macro at typical, code 2.0 V, and writes a plot of VOUT from
+                 # PD falling (build/run/vout.png)
+    make test    # pytest, the layout, `signoff run` on every configuration in signoff/ (the macro, and the
+                 # pump, clkdrv and park blocks drawn), the run time of each bench, signoff/pending and the
+                 # missed test cases
 
-Both install the Python packages the project imports (numpy, matplotlib, pytest) from PyPI when they are
-missing. `.ci/run` installs them too and runs `make test`.
+Both install the Python packages the project imports (numpy, matplotlib, pytest, and klayout for the layout
+script when the Python given as PYTHON_EXE has none) from PyPI when they are missing. `.ci/run` installs them too
+and runs `make test`. `make layout` draws the GDS alone (build/layout), `make layout-png` the PNGs in doc/.
+The sweeps too long for CI are make targets with their own configurations in `sweeps/`, their results in
+`doc/sweeps.md`: `make crossings` (each block's shortest bench at the crossings beyond the three corners),
+`make pdentry` (PD rising while regulating), `make handover` (the comparator's trip with the drivers switching
+and planted coupling), `make powerup` (VDD ramped with PD high), `make r11` (the mismatch spread decomposed).
 
 ## Tools the project needs
 
 - `signoff` (the project's sign-off): its last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that all that failed is on `signoff/pending`.
-- ngspice with d_cosim (Icarus), Icarus Verilog, Yosys, Python 3 with numpy and matplotlib, pytest.
+- ngspice with d_cosim (Icarus), Icarus Verilog, Yosys, KLayout's Python module with the kit's PCells, Python 3
+  with numpy and matplotlib, pytest.
 
 ## Files
 
-`ip/` the leaf blocks (one subcircuit a file) and the top `ip/tonpump.spice`; `rtl/` the sequencer; `benches/`
-the ngspice decks; `tonpump/` the measurement code (`measure.py`), the plot and the missed-case list; `tests/`
-pytest, with `tests/cases/` the inputs the project writes; `signoff/` the configuration, the locked limits and
-the pending list; `docs/` design notes and the review table; `doc/` the second review's cases.
+`ip/` the leaf blocks (one subcircuit a file) and the top `ip/tonpump.spice`; `layout/tonpump_layout.py` the
+drawn core; `rtl/` the sequencer; `benches/` the ngspice decks; `tonpump/` the measurement code (`measure.py`),
+the plot, the run-time table and the missed-case list; `tests/` pytest, with `tests/cases/` the inputs the
+project writes and `tests/faults/` the planted bugs; `signoff/` the configurations (the macro, and one for each
+drawn block), the locked limits and the pending list; `sweeps/` the long sweeps' configurations; `doc/` the
+review table (`design_review.rst`), design notes, sweep results and PNG plots.
