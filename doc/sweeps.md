@@ -105,9 +105,8 @@ What failed:
 
 ## Power-up (design review R10)
 
-`signoff run sweeps/powerup.toml` (`make powerup`; deck `benches/powerup.sp`), on a copy of the configuration
-before the pump and clkdrv were drawn (the park block extracted, the other leaves schematics; first cut's
-drivers): VDD ramped from 0 to 1.32 V in 1 us and in 10 us, PD = VDD, CLK running at the ramping supply's level,
+`make powerup` (`signoff run sweeps/powerup.toml --out build/sweeps/powerup`; deck `benches/powerup.sp`) on commit
+4f8cc82, the pump, clkdrv and park block extracted, the other leaves schematics: VDD ramped from 0 to 1.32 V in 1 us and in 10 us, PD = VDD, CLK running at the ramping supply's level,
 code 5, 100 pF on VOUT (80 pF reservoir, 20 pF gate load), no load current. The sequencer stands as its
 synthesised cells on the ramping VDD in place of d_cosim, whose bridges are fixed to the final VDD; PD reaches RUN
 and PARK through two gates, with no clock. pumpsub holds MPARK's drain PNP, XQPARK (a = 3.04 pm2, p = 16.76 um,
@@ -125,5 +124,5 @@ VOUT follows VDD at both corners and both ramps. R10's case assumed MPARK's drai
 VOUT stays within 2 mV of 0 V until VDD passes about 0.53 V and then follows (slow, 1 us, probed), so VOUT lags
 VDD by about the hv PMOS threshold and the drain junction never carries more than 46 nA. The collector charge is
 nearly the same for 1 us and 10 us: the well's own junction capacitance charged as VOUT rises, not injection.
-The VSS p+ ring round the park well (R10's fix) is drawn in tonpump_park. Not rerun since the pump and drivers
-were drawn.
+The VSS p+ ring round the park well (R10's fix) is drawn in tonpump_park. A first run, before the pump and
+drivers were drawn, gave the same figures to the digits shown: with PD high the pump is idle.
