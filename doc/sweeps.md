@@ -87,6 +87,7 @@ table. Trip errors in mV at TAP, about 17 min a corner on one thread.
 | | | fast | 0.55 | 0.58 | 0.33 | 0.14 |
 | `signoff sim sweeps/handover.toml handover --corner slow --out build/hE/ho_slow_fix`, 1 ns step limit | 25b3885 | slow | 0.77 | 0.82 | 0.55 | 0.17 |
 | `signoff sim sweeps/handover.toml handover --corner typ --out build/hE/ho_typ_fix`, 1 ns step limit | 25b3885 | typ | 0.55 | 0.59 | 0.33 | 0.37 |
+| `signoff sim sweeps/handover.toml handover --corner fast --out build/sweeps/handover_fast`, 1 ns step limit | 4f8cc82 | fast | 0.55 | 0.58 | 0.33 | 0.14 |
 
 What failed:
 - On 4c31f8b the planted copy bp missed at every corner (-2.7 to -4.2 mV; the undelayed ap -4.3 to -4.9 mV):
@@ -101,7 +102,7 @@ What failed:
 - On 25b3885 the deck stopped with "Timestep too small" in copy bp's pnpMPA at slow (0.57 us) and at typ
   (9.37 us, after the trips; signoff counts the run as failed). A 1 ns step limit on `.tran` passed the slow
   stall (a scratch copy run to 1.5 us); benches/handover.sp now has it. The sweep was not rerun whole with it:
-  slow and typ were rerun alone (rows above); fast is from handover2, without the limit.
+  slow and typ were rerun alone (rows above), and fast on 4f8cc82 (the same figures as handover2's, within 0.01 mV).
 
 ## Power-up (design review R10)
 
