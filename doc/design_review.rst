@@ -17,110 +17,119 @@ run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's resu
      - Fix, or the reason for none
      - Test or run, and its result
    * - R1
-     - Each of the sequencer's flops takes ~0.26 uA of clock power at 10 MHz: 3 to 5 uA with PD high against
-       the 1 uA power-down row; d_cosim draws nothing, so no deck shows it.
+     - Each of the sequencer's flops takes ~0.26 uA of clock power at 10 MHz: 3 to 5 uA with PD high against the 1
+       uA power-down row; d_cosim draws nothing, so no deck shows it.
      - high
      - The sequencer's clock gated at its root while PD is high and once READY is set; its standard cells as
        transistors on the measured VDD in the powerdown and setpoint (code 2.0 V) decks.
-     - ``benches/powerdown.sp``, row idd_pd; ``benches/setpoint.sp`` at code 5, row idd, ``i_seq_ua``.
-       CI: idd_pd 0.527 uA at fast; idd @IDD@ with the cells' share @ISEQ@.
+     - ``benches/powerdown.sp``, row idd_pd; ``benches/setpoint.sp`` at code 5, row idd, ``i_seq_ua``. CI: idd_pd
+       0.527 uA at fast; idd 10.07 uA at typ, code 2.0 V, with the cells' share 0.018 uA.
    * - R2
      - The loop's sign was not fixed at the block boundaries: a clkgen that pumps on ABOVE = 1 runs VOUT to its
        open-circuit 4.5 to 6 V, and READY rises on the first decision.
      - high
      - clkgen takes ABOVE and latches RUN and not ABOVE; ABOVE = 1 when TAP > REFF.
      - ``benches/clkgen.sp``, rows clkgen_pattern and clkgen_hold, every corner; setpoint's vmax_wake (rows
-       vmax_wake_1v5, vmax_wake_2v2) and vout_at_ready. CI: pattern_errors, n_edges_above and n_toggle_runlow 0 at typ, slow and fast; vmax_wake
-       at most 1.5520 V at code 1.5 V and 2.2547 V at 2.2 V.
+       vmax_wake_1v5, vmax_wake_2v2) and vout_at_ready. CI: pattern_errors, n_edges_above and n_toggle_runlow 0 at
+       typ, slow and fast; vmax_wake at most 1.5520 V at code 1.5 V and 2.2547 V at 2.2 V.
    * - R3
      - The pump diodes' vertical PNPs lose charge to the substrate, unseen by the MOS model and by extraction.
      - high
      - pumpsub, one kit pnpMPA a diode (and one for the park switch's drain, R10), in every whole-macro deck;
        substrate charge budget 2 %.
-     - ``benches/pump.sp``, rows pump_subst_* and pump_vfwd_* (R9). CI: substrate charge at most 0.29 % (fast, 1.5 V, clocked without a break), peak forward bias at most 752 mV (typ, 1.5 V).
+     - ``benches/pump.sp``, rows pump_subst_* and pump_vfwd_* (R9). CI: substrate charge at most 0.29 % (fast, 1.5
+       V, clocked without a break), peak forward bias at most 752 mV (typ, 1.5 V).
    * - R4
      - Comparator kickback on the ~1 MOhm tap: 10 to 36 mV at TAP with an ideal VREF.
      - high
      - REFF through a replica of the tap's source with equal caps, so that the kick is common-mode.
-     - ``benches/mismatch.sp`` with mismatch off, row trip_codes (every code, typ) and the set-point rows.
-       CI: +0.48 / -1.65 / -4.94 / -5.73 / -4.67 / -2.28 / +0.57 / +0.55 mV at codes 0 to 7 (typ). Since R12's compensation the middle codes miss the 2 mV budget (pending, design notes).
+     - ``benches/mismatch.sp`` with mismatch off, row trip_codes (every code, typ) and the set-point rows. CI: +0.48
+       / -1.65 / -4.94 / -5.73 / -4.67 / -2.28 / +0.57 / +0.55 mV at codes 0 to 7 (typ). Since R12's compensation
+       the middle codes miss the 2 mV budget (pending, design notes).
    * - R5
      - The pump's budget was open-circuit; loaded at slow the planned pump could stop below 2.112 V at 2 uA.
      - high
      - A loaded budget at slow with bcs caps: >= 3.2 uA into 2.2 V and >= 8 uA into 1.5 V.
-     - ``benches/pump.sp`` at slow, rows pump_iout_1v5_slow, pump_iout_2v2_slow; row vout_2v2_2ua.
-       CI: 14.60 uA into 1.5 V and 10.77 uA into 2.2 V at slow; vout_2v2_2ua 2.2042 V.
+     - ``benches/pump.sp`` at slow, rows pump_iout_1v5_slow, pump_iout_2v2_slow; row vout_2v2_2ua. CI: 14.60 uA into
+       1.5 V and 10.77 uA into 2.2 V at slow; vout_2v2_2ua 2.2042 V.
    * - R6
      - The efficiency stretch did not close on the plan's budgets (11.8 %).
      - medium
-     - Block budgets: comparator <= 1.0 uA, clkgen <= 0.5 uA, drivers and plates <= 1.5 uA, the sequencer's
-       clock stopped after READY.
-     - ``benches/setpoint.sp`` per-block currents (``i_*_ua``) and the efficiency stretch at code 7.
-       CI: efficiency 17.25 % at typ, code 2.2 V (idd 10.67 uA there); clkgen draws 1.36 uA enabled at typ (clkgen bench). clkgen draws more than its 0.5 uA share since R8's delay and the wider dead time (design
-       notes); the total keeps its margin.
+     - Block budgets: comparator <= 1.0 uA, clkgen <= 0.5 uA, drivers and plates <= 1.5 uA, the sequencer's clock
+       stopped after READY.
+     - ``benches/setpoint.sp`` per-block currents (``i_*_ua``) and the efficiency stretch at code 7. CI: efficiency
+       17.25 % at typ, code 2.2 V (idd 10.67 uA there); clkgen draws 1.36 uA enabled at typ (clkgen bench). clkgen
+       draws more than its 0.5 uA share since R8's delay and the wider dead time (design notes); the total keeps its
+       margin.
    * - R7
-     - PD rising while regulating: the shifter may stick at VOUT = 2.35 V, VDD = 1.08 V; a string opened at
-       its bottom lifts lv devices to VOUT; RUN falling may leave PHI1 high.
+     - PD rising while regulating: the shifter may stick at VOUT = 2.35 V, VDD = 1.08 V; a string opened at its
+       bottom lifts lv devices to VOUT; RUN falling may leave PHI1 high.
      - high
-     - The string opened at its top by an hv PMOS; the shifter sized for the worst flip; clkgen's latches
-       cleared while RUN is low.
-     - ``benches/park.sp`` (signoff/tonpump_park.toml: t_park; flips printed), row clkgen_runlow;
-       ``make pdentry`` (doc/sweeps.md). tonpump_park CI: @TPARK@.
+     - The string opened at its top by an hv PMOS; the shifter sized for the worst flip; clkgen's latches cleared
+       while RUN is low.
+     - ``benches/park.sp`` (signoff/tonpump_park.toml: t_park; flips printed), row clkgen_runlow; ``make pdentry``
+       (doc/sweeps.md). tonpump_park CI: t_park 0.337 / 0.502 / 0.259 us (typ / slow / fast, drawn and extracted),
+       PASS.
    * - R8
-     - The comparator decided on the drivers' edges: 1 fF of PHI-to-TAP coupling is ~8 mV at TAP, and a
-       shared ground adds the drivers' current to the reference.
+     - The comparator decided on the drivers' edges: 1 fF of PHI-to-TAP coupling is ~8 mV at TAP, and a shared
+       ground adds the drivers' current to the reference.
      - medium
-     - CKC delayed ~20 ns on its rising edge by a reset rhigh RC into a footed dynamic stage (clkgen); TAP and
-       REFF as a pair away from the PHI lines; clkdrv on its own straps.
-     - Row clkgen_ckc_delay (8 to 38 ns, every corner). CI: 19.9 / 23.8 / 13.8 ns (typ / slow / fast); crossings 9.2 to 36.9 ns (doc/sweeps.md). ``make handover``
-       (``benches/handover.sp``, 0.5 fF from each PHI line to TAP and 1 ohm of shared ground): trip error at TAP, copies a / b / ap / bp (undelayed, delayed, planted undelayed, planted delayed):
-       0.55 / 0.59 / 0.33 / 0.37 mV at typ, 0.77 / 0.82 / 0.55 / 0.17 mV at slow and 0.55 / 0.58 / 0.33 /
-       0.14 mV at fast (1 ns step bound); rows on b and bp within 2 mV met. Before the 150 fF went back
-       on TAP and REFF, bp missed by 2.7 to 4.2 mV and ap by 4.3 to 4.9 mV: the caps, not the delay, hold the
-       planted case now (doc/sweeps.md).
+     - CKC delayed ~20 ns on its rising edge by a reset rhigh RC into a footed dynamic stage (clkgen); TAP and REFF
+       as a pair away from the PHI lines; clkdrv on its own straps.
+     - Row clkgen_ckc_delay (8 to 38 ns, every corner). CI: 19.9 / 23.8 / 13.8 ns (typ / slow / fast); crossings 9.2
+       to 36.9 ns (doc/sweeps.md). ``make handover`` (``benches/handover.sp``, 0.5 fF from each PHI line to TAP and
+       1 ohm of shared ground): trip error at TAP, copies a / b / ap / bp (undelayed, delayed, planted undelayed,
+       planted delayed): 0.55 / 0.59 / 0.33 / 0.37 mV at typ, 0.77 / 0.82 / 0.55 / 0.17 mV at slow and 0.55 / 0.58 /
+       0.33 / 0.14 mV at fast (1 ns step bound); rows on b and bp within 2 mV met. Before the 150 fF went back on
+       TAP and REFF, bp missed by 2.7 to 4.2 mV and ap by 4.3 to 4.9 mV: the caps, not the delay, hold the planted
+       case now (doc/sweeps.md).
    * - R9
-     - 3 um pump diodes conducted at 0.8 to 0.93 V of source-well bias: 8 to 11 % substrate loss at fast;
-       clkdrv's header claimed 3 to 10 ns edges.
+     - 3 um pump diodes conducted at 0.8 to 0.93 V of source-well bias: 8 to 11 % substrate loss at fast; clkdrv's
+       header claimed 3 to 10 ns edges.
      - high
-     - 12 um diodes, pumpsub's areas from the drawn sources; split-gate drivers with slewed turn-on and wide
-       NMOS; clkgen's dead time 2.4 to 4.4 ns; clkdrv's header from its bench; guard rings drawn.
+     - 12 um diodes, pumpsub's areas from the drawn sources; split-gate drivers with slewed turn-on and wide NMOS;
+       clkgen's dead time 2.4 to 4.4 ns; clkdrv's header from its bench; guard rings drawn.
      - Rows pump_subst_*, pump_vfwd_* (continuous and one cycle in ten), phi_overlap (``benches/phases.sp``);
-       signoff/tonpump_clkdrv.toml (clkdrv_dead_time). CI: substrate charge at most 0.29 %, forward bias at most 752 mV, output current at slow 10.77 uA into 2.2 V; clkdrv_dead_time (drawn) 2.61 / 2.33 / 2.78 ns; phi_overlap 5.05 / 3.97 / 6.26 % of VDD (typ / slow / fast).
+       signoff/tonpump_clkdrv.toml (clkdrv_dead_time). CI: substrate charge at most 0.29 %, forward bias at most 752
+       mV, output current at slow 10.77 uA into 2.2 V; clkdrv_dead_time (drawn) 2.61 / 2.33 / 2.78 ns; phi_overlap
+       5.05 / 3.97 / 6.26 % of VDD (typ / slow / fast).
    * - R10
      - Power-up with PD high: MPARK's drain junction in the VOUT well was expected to carry C dV/dt into the
        substrate; no deck ramped VDD.
      - low (the premise did not hold)
      - A pnpMPA for MPARK's drain in pumpsub; a VSS p+ ring round the park well (drawn).
-     - ``make powerup`` (``benches/powerup.sp``, row powerup_follow, slow and fast, 1 and 10 us ramps):
-       VOUT within 0.01 mV of VDD 10 us after the ramp; MPARK's PNP collects 0.013 to 0.020 pC (doc/sweeps.md).
+     - ``make powerup`` (``benches/powerup.sp``, row powerup_follow, slow and fast, 1 and 10 us ramps): VOUT within
+       0.01 mV of VDD 10 us after the ramp; MPARK's PNP collects 0.013 to 0.020 pC (doc/sweeps.md).
    * - R11
      - The mismatch row's spread (11.8 mV at VOUT) was below the comparator bench's own (4.35 mV at TAP, ~17 mV
        expected at VOUT).
      - medium
      - None needed: decomposed, nothing is left unsampled.
-     - ``make r11`` (30 seeds each, typ, code 7, run on the compensated divider before the 150 fF went back on TAP and REFF, not rerun since): full deck 16.2 mV
-       sigma at VOUT (4.41 mV at TAP); divider and park mismatch off 18.1 mV; comparator bench with the dac's
-       source networks 4.95 mV. The dac's networks explain none of the old gap; the full deck's figure holds in
-       the macro. Row vout_2v2_3sigma, CI: @MM@.
+     - ``make r11`` (30 seeds each, typ, code 7, run on the compensated divider before the 150 fF went back on TAP
+       and REFF, not rerun since): full deck 16.2 mV sigma at VOUT (4.41 mV at TAP); divider and park mismatch off
+       18.1 mV; comparator bench with the dac's source networks 4.95 mV. The dac's networks explain none of the old
+       gap; the full deck's figure holds in the macro. Row vout_2v2_3sigma, CI: 2.1649 to 2.2443 V (limit 2.068 to
+       2.332 V).
    * - R12
      - Wake-up overshoot at fast, code 1.5 V: VOUT peaked at 1.640 V (+9.3 %): TAP lagged the climb.
      - medium
-     - A compensated divider: MIM caps across the string's three sections on both strings, 150 fF kept on TAP
-       and REFF.
-     - Rows vmax_wake_1v5 and vmax_wake_2v2 (<= target + 5 %, every corner); ``benches/daclag.sp`` (lag at TAP
-       on a 0.25 V/us climb). Setpoint cut to 5 and 12 us at fast: 1.539 V and 2.256 V. CI: vmax_wake 1.5520 / 2.2273 V (typ, codes 1.5 / 2.2 V), 1.5295 / 2.2176 (slow), 1.5385 / 2.2547 (fast); tap_lag_mv 3.2 to
-       19.5 mV.
-       Three attempts are in the design notes.
+     - A compensated divider: MIM caps across the string's three sections on both strings, 150 fF kept on TAP and
+       REFF.
+     - Rows vmax_wake_1v5 and vmax_wake_2v2 (<= target + 5 %, every corner); ``benches/daclag.sp`` (lag at TAP on a
+       0.25 V/us climb). Setpoint cut to 5 and 12 us at fast: 1.539 V and 2.256 V. CI: vmax_wake 1.5520 / 2.2273 V
+       (typ, codes 1.5 / 2.2 V), 1.5295 / 2.2176 (slow), 1.5385 / 2.2547 (fast); tap_lag_mv 3.2 to 19.5 mV. Three
+       attempts are in the design notes.
    * - R13
      - The divider read 4.82 MOhm, not 4.4: rhigh is 0.42 um wide in the simulation at 0.5 um drawn.
      - low
      - Segment lengths from the effective width; comments from the simulation.
-     - ``benches/dac.sp``, rows dac_rstring_typ and dac_ratio. CI: 4.400 MOhm at typ (3.511 slow, 4.805 fast), worst tap ratio error 0.030 %.
+     - ``benches/dac.sp``, rows dac_rstring_typ and dac_ratio. CI: 4.400 MOhm at typ (3.511 slow, 4.805 fast), worst
+       tap ratio error 0.030 %.
    * - Case 1
      - A code change after READY must re-target, but the sequencer's clock is gated off once READY is set: a SEL
        held in a flop would freeze.
      - high
      - ``rtl/tonpump_seq.sv`` decodes SEL from CODE in an ``always_comb`` block, with no flop.
-     - Icarus case ``tests/test_seq.py`` with ``tests/cases/seq_code_change_tb.sv``: runs to READY at code 0,
-       checks the gated clock has stopped, changes CODE to 7, checks SEL follows: passes in CI's pytest. The
-       cocotb case belongs to the sequencer's cocotb bench, not built yet (pending).
+     - Icarus case ``tests/test_seq.py`` with ``tests/cases/seq_code_change_tb.sv``: runs to READY at code 0, checks
+       the gated clock has stopped, changes CODE to 7, checks SEL follows: passes in CI's pytest. The cocotb case
+       belongs to the sequencer's cocotb bench, not built yet (pending).

@@ -38,31 +38,86 @@ the sequencer's own benches and flow follow. What is not met or not built yet is
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit ce14a80 (`signoff run signoff/tonpump.toml`, 2026-12-22,
-verdict SIGNOFF OPEN: all that failed is on `signoff/pending`), transistor level, schematic (no layout yet).
-Limits are the specification's; **bold** is outside its limit.
+Figures from the clean-clone `.ci/run` of commit 62619ae (2026-12-23; its circuits, decks and configurations are
+those of 4f8cc82, the commits after it change documents only). `signoff run signoff/tonpump.toml` ends SIGNOFF
+OPEN: all that fails is on `signoff/pending`. Transistor level. The pump, clkdrv and park blocks are simulated
+from their drawn layout extracted with "c", in every whole-macro row; the clkgen, comparator, dac, pumpsub,
+reservoir and the sequencer's standard cells are schematics. signoff's table writes "on the schematic" because the
+macro's top cell has no layout. Limits are the specification's.
 
 | row | limit | typ | slow (ss, 0 C, 1.08 V) | fast (ff, 85 C, 1.32 V) |
 |---|---|---|---|---|
-| vout_1v5: cycle-averaged output, code 1.5 V, 1 uA | 1.44 to 1.56 V | 1.5151 V | 1.5077 V | 1.5218 V |
-| vout_2v2: cycle-averaged output, code 2.2 V, 1 uA | 2.112 to 2.288 V | 2.2112 V | 2.2071 V | 2.2190 V |
-| vout_2v2_3sigma: set point at code 2.2 V, mean +- 3 sigma, 30 samples | 2.068 to 2.332 V | 2.1688 to 2.2396 V | - | - |
-| vout_2v2_2ua: code 2.2 V at 2 uA | >= 2.112 V | - | 2.2053 V | - |
-| ripple, codes 1.5 / 2.2 V | <= 100 mV | 43.2 / 33.9 mV | 28.2 / 27.4 mV | 58.3 / 50.0 mV |
-| wakeup: PD falling to within 2 % of final, code 2.0 V | <= 40 us | 9.40 us | 10.70 us | 11.50 us |
-| idd: supply current, code 2.0 V, the sequencer's cells included | <= 25 uA | 9.57 uA | - | - |
-| idd_pd: power-down current, CLK running, no load | <= 1 uA | - | - | 0.480 uA |
+| vout_1v5: cycle-averaged output, code 1.5 V, 1 uA | 1.44 to 1.56 V | 1.5093 V | 1.5055 V | 1.5133 V |
+| vout_2v2: cycle-averaged output, code 2.2 V, 1 uA | 2.112 to 2.288 V | 2.2083 V | 2.2053 V | 2.2123 V |
+| vout_2v2_3sigma: set point at code 2.2 V, mean +- 3 sigma, 30 samples | 2.068 to 2.332 V | 2.1649 to 2.2443 V | - | - |
+| vout_2v2_2ua: code 2.2 V at 2 uA | >= 2.112 V | - | 2.2042 V | - |
+| ripple, codes 1.5 / 2.2 V | <= 100 mV | 25.7 / 20.6 mV | 17.2 / 12.6 mV | 34.5 / 30.2 mV |
+| wakeup: PD falling to within 2 % of final, code 2.0 V | <= 40 us | 5.91 us | 7.81 us | 5.21 us |
+| idd: supply current, code 2.0 V, the sequencer's cells included | <= 25 uA | 10.07 uA | - | - |
+| idd_pd: power-down current, CLK running, no load | <= 1 uA | - | - | 0.527 uA |
 | model_agreement | <= 20 mV | not built (pending) | - | - |
 | sequencer_rtl, _gates, _setup, _hold, _drc | 0 failures, slack >= 0 | not built (pending) | - | - |
-| regulation_typ (project row): code 2.0 V | 1.92 to 2.08 V | 2.0124 V | - | - |
-| stretch: efficiency, code 2.2 V | >= 15 % | 18.55 % | - | - |
-| stretch: ripple_50mv, codes 1.5 / 2.2 V | <= 50 mV | 43.2 / 33.9 mV | 28.2 / 27.4 mV | **58.3** / **50.04** mV |
+| regulation_typ (project row): code 2.0 V | 1.92 to 2.08 V | 2.0073 V | - | - |
+| stretch: efficiency, code 2.2 V | >= 15 % | 17.25 % | - | - |
+| stretch: ripple_50mv, codes 1.5 / 2.2 V | <= 50 mV | 25.7 / 20.6 mV | 17.2 / 12.6 mV | 34.5 / 30.2 mV |
 
-The runs of the two rows that first failed in CI (fast, code 1.5 V; two mismatch samples) and their fixes are
-in `doc/design-notes.md`.
+idd at typ by block (setpoint, code 2.0 V): clkdrv 6.93, pump 1.53, clkgen 0.87, comparator 0.84, the
+sequencer's cells 0.018 uA.
 
-Wake-up at typ, code 2.0 V (`make run` at commit 25b3885, pump, drivers and park block extracted: t_wake 6.01 us, final
-value 2.0073 V; written by `tonpump/plot.py`):
+The project's own rows, same run (typ / slow / fast):
+
+| row | limit | typ | slow | fast |
+|---|---|---|---|---|
+| pump_subst_15 / _22: substrate charge, VOUT held at 1.5 / 2.2 V (R9) | <= 2 % | 0.043 / 0.000 % | 0.015 / 0.042 % | 0.291 / 0.254 % |
+| pump_vfwd_15 / _22: peak source-well forward bias | <= 800 mV | 752 / 714 mV | 718 / 656 mV | 720 / 717 mV |
+| pump_iout_1v5_slow / _2v2_slow (R5) | >= 8 / 3.2 uA | - | 14.60 / 10.77 uA | - |
+| phi_overlap: PHI1 and PHI2 both above 10 % of VDD | <= 10 % | 5.05 % | 3.97 % | 6.26 % |
+| clkgen_pattern, _hold, _runlow | 0 | 0 | 0 | 0 |
+| clkgen_ckc_delay (R8) | 8 to 38 ns | 19.9 ns | 23.8 ns | 13.8 ns |
+| comp_decision_rise / _fall, 1 mV overdrive | <= 10 ns | 1.29 / 1.22 ns | 1.90 / 1.78 ns | 1.10 / 1.05 ns |
+| comp_offset, no mismatch | +-2 mV | 0.04 mV | 0.04 mV | 0.04 mV |
+| dac_rstring_typ (R13) | 4.312 to 4.488 MOhm | 4.400 MOhm | - | - |
+| dac_ratio: worst tap ratio error | <= 0.3 % | 0.001 % | 0.024 % | 0.030 % |
+| trip_codes, codes 0 to 7, mismatch off (R4) | +-2 mV | +0.48 / -1.65 / **-4.94** / **-5.73** / **-4.67** / **-2.28** / +0.57 / +0.55 mV | - | - |
+| vmax_wake_1v5 / _2v2 (R12) | <= 1.575 / 2.31 V | 1.5520 / 2.2273 V | 1.5295 / 2.2176 V | 1.5385 / 2.2547 V |
+
+**Bold** is outside its limit: trip_codes is on `signoff/pending` with its three recorded attempts
+(`doc/design-notes.md`); it is -17 mV at the output at code 3, inside the set point's +-4 %.
+
+The drawn blocks, each `signoff run signoff/NAME.toml` ending SIGNOFF PASS in the same run (drc, lvs and pex
+clean, extracted with "c"):
+
+| block | size | row | typ | slow | fast |
+|---|---|---|---|---|---|
+| tonpump_pump | 270.30 x 79.76 um | pump_iout_2v2, into 2.2 V | 18.85 uA | 10.73 uA | 29.40 uA |
+| tonpump_clkdrv | 22.88 x 26.65 um | clkdrv_dead_time | 2.61 ns | 2.33 ns | 2.78 ns |
+| tonpump_park | 15.18 x 19.59 um | t_park, PD to VOUT parked | 0.337 us | 0.502 us | 0.259 us |
+
+The pump's planted fault (pump_well_tie) is caught by lvs, the macro's (clkgen_no_dead_time) by phi_overlap.
+pytest: 23 passed, no case missed.
+
+Run time in the same run: signoff 3018 s wall on 8 cores (50.3 minutes, against an aim of 30), 10250 s of user
+CPU (171 CPU-minutes; the cap is about 200, the aim 120). Each simulation single-threaded, by bench
+(`tonpump/runtimes.py`):
+
+| configuration | bench | runs | CPU minutes |
+|---|---|---|---|
+| tonpump | setpoint (the run with the sequencer's cells, typ code 2.0 V: 40.3 of these; the others 7.1 to 10.7 each) | 8 | 103.9 |
+| tonpump | wakeup | 3 | 32.7 |
+| tonpump | mismatch | 38 | 21.5 |
+| tonpump | pump | 3 | 3.8 |
+| tonpump | comp | 3 | 2.5 |
+| tonpump | phases, and faults:phases | 3 + 3 | 1.7 + 1.7 |
+| tonpump | powerdown | 1 | 1.4 |
+| tonpump | clkgen | 3 | 1.0 |
+| tonpump | dac | 3 | 0.0 |
+| tonpump_clkdrv, tonpump_park, tonpump_pump | clkdrv, park, pump_iout | 3 each | 0.3, 0.2, 0.7 |
+| all | | 77 | 171.4 |
+
+The setpoint run with the sequencer's cells is the longest single run and sets the wall time.
+
+Wake-up at typ, code 2.0 V (`make run` at commit 62619ae, pump, drivers and park block extracted: t_wake 5.91 us,
+final value 2.0072 V; written by `tonpump/plot.py`):
 
 ![VOUT from PD falling, typ, code 2.0 V](doc/vout_wakeup_typ.png)
 
