@@ -42,8 +42,9 @@ Figures from the clean-clone `.ci/run` of commit 62619ae (2026-12-23; its circui
 those of 4f8cc82, the commits after it change documents only). `signoff run signoff/tonpump.toml` ends SIGNOFF
 OPEN: all that fails is on `signoff/pending`. Transistor level. The pump, clkdrv and park blocks are simulated
 from their drawn layout extracted with "c", in every whole-macro row; the clkgen, comparator, dac, pumpsub,
-reservoir and the sequencer's standard cells are schematics. signoff's table writes "on the schematic" because the
-macro's top cell has no layout. Limits are the specification's.
+reservoir and the sequencer's standard cells are schematics. signoff's table labels these rows "met on the
+schematic"; the run's netlists (build/signoff/tonpump/netlists) hold the three drawn blocks as extracted. Limits
+are the specification's.
 
 | row | limit | typ | slow (ss, 0 C, 1.08 V) | fast (ff, 85 C, 1.32 V) |
 |---|---|---|---|---|
@@ -97,7 +98,9 @@ The pump's planted fault (pump_well_tie) is caught by lvs, the macro's (clkgen_n
 pytest: 23 passed, no case missed.
 
 Run time in the same run: signoff 3018 s wall on 8 cores (50.3 minutes, against an aim of 30), 10250 s of user
-CPU (171 CPU-minutes; the cap is about 200, the aim 120). Each simulation single-threaded, by bench
+CPU (171 CPU-minutes; the cap is about 200, the aim 120). Not run on 2 cores: there the simulation alone would take
+at least 86 minutes (171 / 2), against CI's 120. The 30-minute aim on 8 cores is missed: the run with the sequencer's
+cells (40.3 minutes) alone is longer. Each simulation single-threaded, by bench
 (`tonpump/runtimes.py`):
 
 | configuration | bench | runs | CPU minutes |
