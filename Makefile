@@ -5,7 +5,7 @@
 #   make test   pytest, then every configuration in signoff/ run whole, then the pending list and the missed
 #               test cases
 #   make layout the drawn core (layout/tonpump_layout.py): build/layout/CELL.gds
-#   make handover powerup crossings pdentry r11   the long sweeps outside CI (sweeps/*.toml), results in
+#   make handover powerup crossings pdentry r11 vref   the long sweeps outside CI (sweeps/*.toml), results in
 #               build/sweeps/ and recorded in doc/sweeps.md
 #
 # PDK_ROOT comes from the environment (/opt/pdk on the project's machines).
@@ -13,7 +13,6 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2
-LIB_TYP    := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_SPICE:= $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON     ?= python3
 CONFIG     := signoff/tonpump.toml
@@ -23,32 +22,52 @@ RTL        := rtl/tonpump_seq.sv
 SEQ_PORTS  := clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl pydeps run test pytest signoff pending clean layout layout-png handover powerup crossings pdentry r11
+.PHONY: all rtl pydeps run test pytest signoff pending clean layout layout-png handover powerup crossings pdentry r11 vref
 
-# The Python packages the project imports (numpy: measure; matplotlib: plot; pytest: tests), from PyPI when
-# missing, so that `make run` and `make test` set themselves up on a fresh machine.
+# The Python packages the project imports (numpy: measure; matplotlib: plot; pytest: tests; cocotb: the
+# sequencer's bench), from PyPI when missing, so that `make run` and `make test` set themselves up on a fresh
+# machine.
 pydeps:
-	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+	@$(PYTHON) -c "import numpy, matplotlib, pytest, cocotb" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest cocotb
 
 all: rtl
 
-# The sequencer as d_cosim runs it (Icarus) and as transistors (a Yosys synthesis to sg13g2_stdcell, each cell
-# in its own SPICE port order). Both are build products, never committed.
+# The sequencer as d_cosim runs it (Icarus) and as transistors: the cells that the stock flow (ORFS, flow/config.mk)
+# places and routes, each in its own SPICE port order. All are build products, never committed.
 rtl: build/rtl/tonpump_seq_cosim.vvp build/rtl/tonpump_seq_cells.spice
 
 build/rtl/tonpump_seq_cosim.vvp: $(RTL) rtl/tonpump_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/rtl/tonpump_seq_syn.v: $(RTL)
-	@mkdir -p $(@D)
-	yosys -q -l build/rtl/synth.log -p "read_liberty -lib $(LIB_TYP); read_verilog -sv $(RTL); \
-	  synth -top tonpump_seq -flatten; dfflibmap -liberty $(LIB_TYP); abc -liberty $(LIB_TYP); \
-	  opt_merge -share_all; opt_clean; hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	  tee -o build/rtl/synth_stat.txt stat -liberty $(LIB_TYP); write_verilog -noattr -noexpr $@"
+FLOW_HOME  ?= /opt/orfs/flow
+FLOW_WORK  := $(CURDIR)/build/flow
+FLOW_FINAL := $(FLOW_WORK)/results/ihp-sg13g2/tonpump_seq/base
+# the kit's cells whose SPICE holds no device (the fill cells)
+EMPTY_CELLS = $(shell awk '/^\.subckt/ {n = $$2; c = 0; next} /^\.ends/ {if (n != "" && !c) print n; n = ""; next} \
+  n != "" && /^[A-Za-z]/ {c++}' $(CELLS_SPICE))
 
-build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_syn.v tonpump/v2spice.py
+# The flow's make is incremental only on the RTL: a changed configuration starts it afresh
+$(FLOW_FINAL)/6_final.odb: $(RTL) flow/config.mk flow/tonpump_seq.sdc
+	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+	  > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+
+# Every placed cell with a device in the kit's SPICE, since each would be placed and leaks: the logic, the clock
+# tree, CTS's dummy clock loads (their open outputs each on a net of its own, as v2spice wants every pin) and any
+# decap, antenna or tap cell. The fill cells, empty subcircuits, are left out.
+build/rtl/tonpump_seq_final.v: $(FLOW_FINAL)/6_final.odb
+	@mkdir -p $(@D)
+	printf '%s\n' 'read_db $<' 'set block [ord::get_db_block]' 'foreach term [$$block getITerms] {' \
+	  '  if {[$$term getNet] eq "NULL" && [$$term isOutputSignal]} {' \
+	  '    $$term connect [odb::dbNet_create $$block open_[[$$term getInst] getName]_[[$$term getMTerm] getName]] } }' \
+	  'write_verilog -remove_cells {$(EMPTY_CELLS)} $@' > build/rtl/final_netlist.tcl
+	openroad -no_init -no_splash -exit build/rtl/final_netlist.tcl > build/rtl/final_netlist.log 2>&1 \
+	  || { cat build/rtl/final_netlist.log; exit 1; }
+
+build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_final.v tonpump/v2spice.py
 	$(PYTHON) -m tonpump.v2spice $< $(CELLS_SPICE) tonpump_seq_cells $(SEQ_PORTS) > $@.tmp && mv $@.tmp $@
 
 run: pydeps rtl layout
@@ -96,6 +115,10 @@ r11: layout
 	signoff sim sweeps/r11_nodiv.toml mismatch_nodiv --samples 30 --out build/sweeps/r11/nodiv
 	signoff sim sweeps/r11_comp_dac.toml comp_dac --samples 30 --out build/sweeps/r11/comp_dac
 	signoff sim sweeps/r11_comp.toml comp --samples 30 --out build/sweeps/r11/comp
+
+# VREF's source requirement (the datasheet's pin table): trip error against source resistance and decoupling
+vref:
+	signoff run sweeps/vref.toml --out build/sweeps/vref
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -1,9 +1,9 @@
 tonpump powerdown: supply current with PD high, CLK running, the load current source removed
-* Row: idd_pd (uA; the specification states it at fast, 85 C, 1.32 V). The sequencer's standard cells stand on
-* the measured VDD as transistors (R1): their clock is gated off at its root while PD is high, so only CLK's own
-* input pin toggles. The current is taken from a transient, never from an operating point (a failed one would
-* silently become a transient and leave latches undefined): PD is high from t = 0 and the mean is over 2 to 4 us,
-* whole CLK cycles (20), after the start has settled.
+* Row: idd_pd (uA; the specification states it at fast, 85 C, 1.32 V). The sequencer's standard cells, as the
+* stock flow places them (`make rtl`), stand on the measured VDD as transistors (R1): their clock is gated off at
+* its root while PD is high, so only CLK's own input pin toggles. The current is taken from a transient, never
+* from an operating point (a failed one would silently become a transient and leave latches undefined): PD is high
+* from t = 0 and the mean is over 2 to 4 us, whole CLK cycles (20), after the start has settled.
 .param code=5
 .include $ROOT/ip/tonpump.spice
 .include $ROOT/build/rtl/tonpump_seq_cells.spice

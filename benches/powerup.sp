@@ -9,9 +9,10 @@ tonpump powerup: VDD ramped from 0 V in tramp with PD high and CLK running (desi
 * The sequencer on a ramping supply: the d_cosim bridges of ip/tonpump.spice have thresholds and levels fixed to
 * the final VDD, so through them the RTL would read PD low until PD passed 0.66 V, and PARK would be driven to
 * the final 1.32 V above a supply still ramping. So this deck builds the macro from its leaves as
-* ip/tonpump.spice does, with the sequencer's synthesised cells (build/rtl/tonpump_seq_cells.spice, `make rtl`)
-* on the ramping VDD in place of d_cosim: their PARK, RUN and SEL drive the blocks, and PD is VDD itself (PD high
-* while VDD ramps, as the port table asks). PD reaches RUN (NOR2B with SYNC2) and PARK (its inverse) through two
+* ip/tonpump.spice does, with the sequencer's standard cells from the stock flow (build/rtl/tonpump_seq_cells.spice,
+* `make rtl`; the runs in doc/sweeps.md had the Yosys synthesis's cells) on the ramping VDD in place of d_cosim:
+* their PARK, RUN and SEL drive the blocks, and PD is VDD itself (PD high while VDD ramps, as the port table
+* asks). In the synthesis PD reached RUN (NOR2B with SYNC2) and PARK (its inverse) through two
 * gates, with no clock or flop, so they follow the ramping supply as RUN = 0, PARK = 1.
 * CLK, CODE and VREF come from the tile's ramping supply too. Each leaf takes VDD directly (no VI_* probes).
 .param code=5 tramp=1u

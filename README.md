@@ -9,8 +9,11 @@ parks the output in power-down and raises READY 32 cycles after the output first
 
 Every block is a hand-written transistor circuit. The pump, its clock drivers and the park switch with its level
 shifter are drawn by one klayout.db script on the kit's PCells (`layout/tonpump_layout.py`), clean in DRC, matched
-in LVS, and simulated extracted in every whole-macro row; the other blocks are schematics. The Python model and
-the sequencer's own benches and flow follow. What is not met or not built yet is on `signoff/pending`.
+in LVS, and simulated extracted in every whole-macro row; the other blocks are schematics. A Python model
+(`tonpump/model.py`) fits the Dickson output equation per corner from block runs and predicts the set point,
+ripple and wake-up; the sequencer has a self-checking cocotb bench round that model and goes through the kit's
+stock OpenROAD flow. The datasheet is `doc/datasheet.md`. What is not met or not built yet is on
+`signoff/pending`.
 
 ## Block diagram
 
@@ -137,26 +140,30 @@ On a fresh machine with the kit under $PDK_ROOT and the tools below on PATH:
                  # pump, clkdrv and park blocks drawn), the run time of each bench, signoff/pending and the
                  # missed test cases
 
-Both install the Python packages the project imports (numpy, matplotlib, pytest, and klayout for the layout
-script when the Python given as PYTHON_EXE has none) from PyPI when they are missing. `.ci/run` installs them too
+Both install the Python packages the project imports (numpy, matplotlib, pytest, cocotb, and klayout for the
+layout script when the Python given as PYTHON_EXE has none) from PyPI when they are missing. `.ci/run` installs them too
 and runs `make test`. `make layout` draws the GDS alone (build/layout), `make layout-png` the PNGs in doc/.
 The sweeps too long for CI are make targets with their own configurations in `sweeps/`, their results in
 `doc/sweeps.md`: `make crossings` (each block's shortest bench at the crossings beyond the three corners),
 `make pdentry` (PD rising while regulating), `make handover` (the comparator's trip with the drivers switching
-and planted coupling), `make powerup` (VDD ramped with PD high), `make r11` (the mismatch spread decomposed).
+and planted coupling), `make powerup` (VDD ramped with PD high), `make r11` (the mismatch spread decomposed),
+`make vref` (the trip point against VREF's source impedance).
 
 ## Tools the project needs
 
 - `signoff` (the project's sign-off): its last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that all that failed is on `signoff/pending`.
-- ngspice with d_cosim (Icarus), Icarus Verilog, Yosys, KLayout's Python module with the kit's PCells, Python 3
-  with numpy and matplotlib, pytest.
+- ngspice with d_cosim (Icarus), Icarus Verilog, Yosys, OpenROAD-flow-scripts in $FLOW_HOME (the sequencer's
+  flow), KLayout with its Python module and the kit's PCells and DRC deck, Python 3 with numpy, matplotlib,
+  pytest and cocotb.
 
 ## Files
 
 `ip/` the leaf blocks (one subcircuit a file) and the top `ip/tonpump.spice`; `layout/tonpump_layout.py` the
-drawn core; `rtl/` the sequencer; `benches/` the ngspice decks; `tonpump/` the measurement code (`measure.py`),
-the plot, the run-time table and the missed-case list; `tests/` pytest, with `tests/cases/` the inputs the
-project writes and `tests/faults/` the planted bugs; `signoff/` the configurations (the macro, and one for each
-drawn block), the locked limits and the pending list; `sweeps/` the long sweeps' configurations; `doc/` the
-review table (`design_review.rst`), design notes, sweep results and PNG plots.
+drawn core; `rtl/` the sequencer; `flow/` its OpenROAD flow configuration, constraints and script; `benches/` the
+ngspice decks and the sequencer's cocotb bench (`seq_tb.py`); `tonpump/` the measurement code (`measure.py`), the
+model (`model.py`) and its bench (`modelbench.py`), the cocotb runner (`seqbench.py`), the plots, the run-time
+table and the missed-case list; `tests/` pytest, with `tests/cases/` the inputs the project writes and
+`tests/faults/` the planted bugs; `signoff/` the configurations (the macro, and one for each drawn block), the
+locked limits and the pending list; `sweeps/` the long sweeps' configurations; `doc/` the datasheet
+(`datasheet.md`), the review table (`design_review.rst`), design notes, sweep results and PNG plots.

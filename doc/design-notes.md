@@ -198,3 +198,46 @@ Each design failure met on the way: what failed, its cause, its fix. Figures nam
   through. Cut to 10 us, both ran through with reltol 5e-5 (vout_at_ready 1.5076 / 1.5096 V) and with cshunt
   3 fF (1.5068 / 1.5047 V). Fix: reltol 5e-5 in the setpoint deck (a tighter tolerance, no added capacitance),
   about a quarter more time a microsecond.
+- Sequencer's cocotb bench on a gate netlist: Icarus stops on the kit's sg13g2_stdcell.v with "sorry: ifnone
+  with an edge-sensitive path is not supported" (68 such specify paths), and the flops need the kit's
+  sg13g2_udp.v beside it. Cause: a limit of Icarus, not of the netlist. Fix: `tonpump/seqbench.py` compiles a
+  copy of the cell models without the ifnone paths (every delay in them is 0, so no timing is lost) together
+  with sg13g2_udp.v.
+- Model bench, pump deck (`benches/model_pump.sp`): with `uic` the run stopped with 'Timestep too small' at its
+  first point (a pnpMPA of pumpsub at 2.3 V). Fix: no `uic`; the stage nodes' `.ic` held through the operating
+  point, and cshunt 1 fF as in the whole-macro decks.
+- Model bench, trip deck (`benches/model_trip.sp`): read on a rising ramp, the decision level came out 2 to 3 mV
+  higher at 2 mV a decision than at 1 mV, from the divider's lag. The regulating loop decides while the output
+  droops, so the deck now ramps down at each code's droop rate. At fast, codes 2 to 4 decided 25 to 30 mV below
+  their centres and a 3.2 us ramp missed code 3: the span is set from the droop rate (50 mV at the slowest), with
+  one wider rerun when a code makes no decision.
+- Model, wake-up: the first model gave 4.80 / 3.40 us (typ / fast) against the transistors' 5.91 / 5.21 us. Cause:
+  the middle taps lag a climbing output (22.8 mV at 0.2 V/us, typ, dac block run), so the loop overshoots its
+  trip on the way up. Fix: a first-order lag, its time constant from a dac block run, in the wake-up integration:
+  6.20 / 7.70 / 5.50 us (typ / slow / fast).
+- Model bench, whole-macro deck (`benches/model_macro.sp`): with PD falling at 0.501 us it stopped with 'Timestep
+  too small' at 18.87 us (typ); with PD at 1.001 us, as the wakeup deck, it ran through, but the copy with the
+  dac_bottom_segment fault stopped at 19.87 us. Fix: reltol 5e-5, as the setpoint deck.
+- ngspice does not expand `$ROOT` inside a file that a deck includes, so ip/tonpump.spice's d_cosim path broke in
+  the model bench's own decks. Fix: the bench writes the top's text into its deck, as signoff does for its benches.
+- Comparator clock in the trip decks: the mismatch and model trip decks clock the comparator with an ideal 1 ns
+  pulse. With each comparator on a clkgen of its own (its delayed, slower CKC edge), codes 1 to 5 decided 7 to 14
+  mV higher at the output at typ, and codes 0 and 7 within 1.4 mV; in the whole macro at code 5 the decision level
+  reads about -1.0 mV at TAP, against -2.28 mV in the mismatch deck. Not taken into the row's deck: eight clkgens
+  took 334 s of CPU against 75 s, and one clkgen's CKC copied to the eight by an ideal source kicked the taps far
+  off. So trip_codes keeps its three recorded attempts; this is the model's -8 mV against the transistors.
+- Stock flow, cells for the decks: `tonpump/v2spice.py` stopped on "clkload0: pin X is not connected". Cause: CTS
+  adds a buf_1 dummy load with no output net. Fix: the Makefile's OpenROAD step gives each open output a net of
+  its own before writing the netlist.
+- Stock flow, power-down current: with the flow's first netlist (16 port buffers, a buf_4 clock tree, 11 cloned
+  clock inverters; 730 transistors against the synthesis's 618) idd_pd rose from 0.527 to 0.734 uA at fast, the
+  cells drawing 0.609 uA, and the setpoint run with the cells took about 25 % more CPU (rusage over 0 to 10 us:
+  8 % more time points from the tree's edges, 16 % more load a point). Fix: no port buffers (the ports are short
+  nets inside the macro) and buf_2 for the tree (flow/config.mk).
+- Stock flow, DRC: the kit's full deck gives 9 violations on the sequencer's GDS, all density rules (M1.j to
+  M5.j, AFil.g, GFil.g, TM1.c, TM2.c): a 160 um block at 8.6 % utilisation with no fill, its size set by the
+  platform's TopMetal2 straps. ORFS's USE_FILL cleared TM1.c and TM2.c only, and the kit's filler.py run on the
+  GDS left all nine. sequencer_drc counts the deck without density (`--no_density`); the nine stay on
+  signoff/pending until the block is filled in the macro's own layout.
+- seqflow could not find cocotb: the script ran the bench through $PYTHON_EXE, a Python without it. Fix: the
+  cocotb bench and the parsing use python3; only the DRC deck uses $PYTHON_EXE.

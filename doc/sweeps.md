@@ -127,3 +127,23 @@ VDD by about the hv PMOS threshold and the drain junction never carries more tha
 nearly the same for 1 us and 10 us: the well's own junction capacitance charged as VOUT rises, not injection.
 The VSS p+ ring round the park well (R10's fix) is drawn in tonpump_park. A first run, before the pump and
 drivers were drawn, gave the same figures to the digits shown: with PD high the pump is idle.
+
+## VREF's source
+
+`signoff sim sweeps/vref.toml vref --corner typ --at code=0,7 --at rsrc=1,10000,100000 --at cref=1e-15,10e-12`
+and the same at `--corner slow,fast` with rsrc 10000 and 100000 (`make vref` runs the whole configuration), on
+the tree of this section's commit, schematics (dac, comp, park). `benches/vref.sp` is the mismatch deck's loop,
+mismatch off, with VREF fed through rsrc and decoupled by cref at the pin. Trip error at TAP, codes 1.5 / 2.2 V
+(the comparator's budget is 2 mV):
+
+| VREF source | decoupling | typ | slow | fast | VREF's largest excursion, typ |
+|---|---|---|---|---|---|
+| 1 ohm | none | +0.48 / +0.55 mV | not run | not run | 0.003 mV |
+| 10 kOhm | none | +0.48 / +0.55 mV | +0.48 / +0.98 mV | +0.48 / +0.55 mV | 17.5 mV |
+| 100 kOhm | none | +4.64 / +4.91 mV | +5.28 / +5.56 mV | +5.92 / +6.00 mV | 31.9 mV |
+| 10 kOhm | 10 pF | +0.80 / +0.98 mV | +0.80 / +0.98 mV | +0.80 / +0.98 mV | 0.64 mV |
+| 100 kOhm | 10 pF | +0.80 / +0.98 mV | +0.80 / +0.98 mV | +0.80 / +0.98 mV | 0.98 mV |
+
+The mean current drawn from VREF is under 1 nA at every point; the pin's excursion is the comparator's kick,
+which a 10 kOhm source restores within the cycle and a 100 kOhm source does not. The 100 kOhm rows without
+decoupling miss the 2 mV budget (rows vref_trip at those points, as expected); they set the datasheet's bound.
