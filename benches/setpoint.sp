@@ -34,12 +34,12 @@ Vcode2 code2i 0 {vdd*floor(code/4)}
 Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
 Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
-* the sequencer's standard cells as the stock flow places them (logic, clock tree, port buffers; `make rtl`), as
-* transistors on the measured VDD (R1), at code 2.0 V, the point of the supply-current row: the same CLK, PD, CODE
-* and the macro's inner ABOVE net, outputs unloaded; d_cosim, which drives the macro, draws nothing. They change
-* nothing the loop sees, and their ~730 transistors make a run several times longer (at typ, 28 us: 35 CPU-minutes
-* with the synthesis's ~620, 7 without them at code 2.2 V), so the other codes leave them out: there the figures
-* lack only the cells' current, leakage once READY has gated their clock (the powerdown deck gives 0.61 uA at
+* the sequencer's standard cells as the stock flow places them (logic and clock tree; `make rtl`), as transistors
+* on the measured VDD (R1), at code 2.0 V, the point of the supply-current row: the same CLK, PD, CODE and the
+* macro's inner ABOVE net, outputs unloaded; d_cosim, which drives the macro, draws nothing. They change nothing
+* the loop sees, and their ~670 transistors make a run several times longer (at typ, 28 us: 40 CPU-minutes with
+* the Yosys synthesis's ~620, 7 without them at code 2.2 V), so the other codes leave them out: there the figures
+* lack only the cells' current, leakage once READY has gated their clock (the powerdown deck gives 0.51 uA at
 * fast, 85 C), which the efficiency stretch at code 2.2 V does not count
 .if (code == 5)
 .include $ROOT/build/rtl/tonpump_seq_cells.spice
