@@ -5,7 +5,7 @@ The reviews' findings (R1 to R7 on the plan, R8 to R13 on the first cut, case 1 
 plan), each with its failing case, its severity, the fix or the reason for none, and the test or run that covers
 it with its result. Severity: *high*, a locked row of the specification fails; *medium*, a budget or an own row
 fails, or the design works only by luck; *low*, a figure is wrong in a comment or a document. A result names the
-run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's results.
+run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's results (commit 420be4b).
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,10 @@ run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's resu
      - high
      - The sequencer's clock gated at its root while PD is high and once READY is set; its standard cells as
        transistors on the measured VDD in the powerdown and setpoint (code 2.0 V) decks.
-     - ``benches/powerdown.sp``, row idd_pd; ``benches/setpoint.sp`` at code 5, row idd, ``i_seq_ua``. CI: idd_pd
-       0.527 uA at fast; idd 10.07 uA at typ, code 2.0 V, with the cells' share 0.018 uA.
+     - ``benches/powerdown.sp``, row idd_pd; ``benches/setpoint.sp`` at code 5, row idd, ``i_seq_ua``; the cells are the stock
+       flow's netlist (``flow/``, no port buffers). CI: idd_pd 0.630 uA at fast, the cells 0.506 uA of it; idd
+       10.08 uA at typ, code 2.0 V, with the cells' share 0.034 uA. cocotb case ``clock_stopped`` watches every
+       flop's clock pin on the flow's netlist in PD and after READY (row sequencer_gates).
    * - R2
      - The loop's sign was not fixed at the block boundaries: a clkgen that pumps on ABOVE = 1 runs VOUT to its
        open-circuit 4.5 to 6 V, and READY rises on the first decision.
@@ -131,5 +133,6 @@ run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's resu
      - high
      - ``rtl/tonpump_seq.sv`` decodes SEL from CODE in an ``always_comb`` block, with no flop.
      - Icarus case ``tests/test_seq.py`` with ``tests/cases/seq_code_change_tb.sv``: runs to READY at code 0, checks
-       the gated clock has stopped, changes CODE to 7, checks SEL follows: passes in CI's pytest. The cocotb case
-       belongs to the sequencer's cocotb bench, not built yet (pending).
+       the gated clock has stopped, changes CODE to 7, checks SEL follows: passes in CI's pytest. cocotb case
+       ``code_change_after_ready`` in ``benches/seq_tb.py``, on the RTL (bench sequencer, row sequencer_rtl) and on
+       the stock flow's netlist with the kit's cell models (bench seqflow, row sequencer_gates): passes in CI, 0 of 7 cases failing on each.

@@ -41,11 +41,11 @@ stock OpenROAD flow. The datasheet is `doc/datasheet.md`. What is not met or not
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 62619ae (2026-12-23; its circuits, decks and configurations are
-those of 4f8cc82, the commits after it change documents only). `signoff run signoff/tonpump.toml` ends SIGNOFF
-OPEN: all that fails is on `signoff/pending`. Transistor level. The pump, clkdrv and park blocks are simulated
-from their drawn layout extracted with "c", in every whole-macro row; the clkgen, comparator, dac, pumpsub,
-reservoir and the sequencer's standard cells are schematics. signoff's table labels these rows "met on the
+Figures from the clean-clone `.ci/run` of commit 420be4b (2026-12-23). `signoff run signoff/tonpump.toml` ends
+SIGNOFF OPEN: all that fails is on `signoff/pending`. Transistor level unless a row says model. The pump, clkdrv
+and park blocks are simulated from their drawn layout extracted with "c", in every whole-macro row; the clkgen,
+comparator, dac, pumpsub and reservoir are schematics, and the sequencer's standard cells are the stock flow's
+netlist as the kit's transistor subcircuits. signoff's table labels these rows "met on the
 schematic"; the run's netlists (build/signoff/tonpump/netlists) hold the three drawn blocks as extracted. Limits
 are the specification's.
 
@@ -57,16 +57,26 @@ are the specification's.
 | vout_2v2_2ua: code 2.2 V at 2 uA | >= 2.112 V | - | 2.2042 V | - |
 | ripple, codes 1.5 / 2.2 V | <= 100 mV | 25.7 / 20.6 mV | 17.2 / 12.6 mV | 34.5 / 30.2 mV |
 | wakeup: PD falling to within 2 % of final, code 2.0 V | <= 40 us | 5.91 us | 7.81 us | 5.21 us |
-| idd: supply current, code 2.0 V, the sequencer's cells included | <= 25 uA | 10.07 uA | - | - |
-| idd_pd: power-down current, CLK running, no load | <= 1 uA | - | - | 0.527 uA |
-| model_agreement | <= 20 mV | not built (pending) | - | - |
-| sequencer_rtl, _gates, _setup, _hold, _drc | 0 failures, slack >= 0 | not built (pending) | - | - |
+| idd: supply current, code 2.0 V, the sequencer's cells included | <= 25 uA | 10.08 uA | - | - |
+| idd_pd: power-down current, CLK running, no load | <= 1 uA | - | - | 0.630 uA |
+| model_agreement: model minus transistors, mean output, code 2.0 V | <= 20 mV | -8.25 mV (model 1.9991 V, transistors 2.0073 V) | - | - |
+| sequencer_rtl: cocotb bench on the RTL, failed cases | 0 | 0 of 7 | - | - |
+| sequencer_gates: the same bench on the stock flow's netlist | 0 | 0 of 7 | - | - |
+| sequencer_setup / _hold: worst slack, the flow's slow and fast corners, 5 % derate | >= 0 ns | 49.33 / 0.113 ns | - | - |
+| sequencer_drc: the kit's KLayout deck on the flow's GDS, density rules left out (pending) | 0 | 0 | - | - |
 | regulation_typ (project row): code 2.0 V | 1.92 to 2.08 V | 2.0073 V | - | - |
 | stretch: efficiency, code 2.2 V | >= 15 % | 17.25 % | - | - |
 | stretch: ripple_50mv, codes 1.5 / 2.2 V | <= 50 mV | 25.7 / 20.6 mV | 17.2 / 12.6 mV | 34.5 / 30.2 mV |
 
 idd at typ by block (setpoint, code 2.0 V): clkdrv 6.93, pump 1.53, clkgen 0.87, comparator 0.84, the
-sequencer's cells 0.018 uA.
+sequencer's cells 0.034 uA. In power-down at fast the sequencer's cells draw 0.506 of the 0.630 uA.
+
+The model (`tonpump/model.py`, fitted at each corner by the model bench from block runs of the extracted pump
+and drivers, the dac and the comparator) beside the transistors, same run, typ / slow / fast: set point at code
+1.5 V 1.5090 / 1.5048 / 1.5143 V (transistors 1.5093 / 1.5055 / 1.5133), at 2.2 V 2.2082 / 2.2050 / 2.2114 V
+(2.2083 / 2.2053 / 2.2123), ripple at 1.5 V 24.6 / 17.4 / 33.0 mV (25.7 / 17.2 / 34.5), wake-up 6.20 / 7.70 /
+5.50 us (5.91 / 7.81 / 5.21), mean +-3 sigma at 2.2 V 2.1497 to 2.2552 V at typ (30 samples: 2.1649 to 2.2443).
+Every row per corner, the curves and the pins are in the datasheet, `doc/datasheet.md`.
 
 The project's own rows, same run (typ / slow / fast):
 
@@ -97,30 +107,40 @@ clean, extracted with "c"):
 | tonpump_clkdrv | 22.88 x 26.65 um | clkdrv_dead_time | 2.61 ns | 2.33 ns | 2.78 ns |
 | tonpump_park | 15.18 x 19.59 um | t_park, PD to VOUT parked | 0.337 us | 0.502 us | 0.259 us |
 
-The pump's planted fault (pump_well_tie) is caught by lvs, the macro's (clkgen_no_dead_time) by phi_overlap.
-pytest: 23 passed, no case missed.
+The four planted faults are caught in the same run: pump_well_tie (the pump's layout) by lvs,
+clkgen_no_dead_time (a circuit) by phi_overlap, dac_bottom_segment (a circuit, a divider segment mis-keyed) by the
+model's set point at code 2.2 V (model_vout_7, at every corner), and seq_ready_early (the logic, READY a cycle
+early) by the cocotb bench (sequencer_rtl, 7 of 7 cases failing). pytest: 56 passed, no case missed.
 
-Run time in the same run: signoff 3018 s wall on 8 cores (50.3 minutes, against an aim of 30), 10250 s of user
-CPU (171 CPU-minutes; the cap is about 200, the aim 120). Not run on 2 cores: there the simulation alone would take
-at least 86 minutes (171 / 2), against CI's 120. The 30-minute aim on 8 cores is missed: the run with the sequencer's
-cells (40.3 minutes) alone is longer. Each simulation single-threaded, by bench
-(`tonpump/runtimes.py`):
+Run time in the same run: the whole `.ci/run` took 69.4 minutes on 8 cores, of which signoff 4083 s wall
+(68.1 minutes) and 13215 s of user CPU (220 CPU-minutes). Both aims are missed: 30 minutes of wall time on 8
+cores, and about 200 CPU-minutes of simulation. Not run on 2 cores: there the simulation alone would take at
+least 110 minutes (220 / 2), against CI's limit of 120, so the margin is small. The run with the sequencer's
+cells (47.4 minutes on one thread) starts about 11 minutes into the signoff run, and the faults (9.6 minutes)
+run after the spec, so together they set
+the wall time. Each simulation single-threaded, by bench:
 
 | configuration | bench | runs | CPU minutes |
 |---|---|---|---|
-| tonpump | setpoint (the run with the sequencer's cells, typ code 2.0 V: 40.3 of these; the others 7.1 to 10.7 each) | 8 | 103.9 |
-| tonpump | wakeup | 3 | 32.7 |
-| tonpump | mismatch | 38 | 21.5 |
-| tonpump | pump | 3 | 3.8 |
+| tonpump | setpoint (the run with the sequencer's cells, typ code 2.0 V: 47.4 of these; the others 8.2 to 12.5 each) | 8 | 121.0 |
+| tonpump | wakeup | 3 | 33.8 |
+| tonpump | mismatch | 38 | 24.6 |
+| tonpump | model (typ 9.7, of which the whole macro at code 2.0 V about 8; slow 1.5; fast 1.8) | 3 | 13.0 |
+| tonpump | faults:model (dac_bottom_segment, the model bench again) | 3 | 13.0 |
+| tonpump | pump | 3 | 4.0 |
 | tonpump | comp | 3 | 2.5 |
+| tonpump | seqflow (the stock flow, the kit's DRC, the gate-level cocotb bench) | 1 | 2.1 |
 | tonpump | phases, and faults:phases | 3 + 3 | 1.7 + 1.7 |
-| tonpump | powerdown | 1 | 1.4 |
+| tonpump | powerdown | 1 | 1.7 |
 | tonpump | clkgen | 3 | 1.0 |
+| tonpump | sequencer, and faults:sequencer | 1 + 1 | under 0.1 each |
 | tonpump | dac | 3 | 0.0 |
 | tonpump_clkdrv, tonpump_park, tonpump_pump | clkdrv, park, pump_iout | 3 each | 0.3, 0.2, 0.7 |
-| all | | 77 | 171.4 |
+| all | | 85 | about 221 |
 
-The setpoint run with the sequencer's cells is the longest single run and sets the wall time.
+`tonpump/runtimes.py` printed the deck benches (77 runs, 193.2 minutes); it does not see the command benches,
+whose times are from the model bench's own cpu_minutes figure and the run folders' file times. The flow that
+`make rtl` runs before signoff takes about 1.3 minutes more.
 
 Wake-up at typ, code 2.0 V (`make run` at commit 62619ae, pump, drivers and park block extracted: t_wake 5.91 us,
 final value 2.0072 V; written by `tonpump/plot.py`):

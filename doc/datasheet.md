@@ -1,0 +1,213 @@
+# tonpump datasheet
+
+tonpump is a regulated charge pump for IHP SG13G2. It turns a 1.08 to 1.32 V supply into a gate voltage of 1.5
+to 2.2 V, set in 0.1 V steps by a 3-bit code, for the NMOS power switches of an accelerator tile. A five-stage
+Dickson pump of diode-connected lv PMOS with 3 pF MIM flying capacitors charges an 80 pF reservoir. A clocked
+StrongARM comparator compares the output, divided by an rhigh resistor string, with a 0.6 V reference once a
+cycle, and the pump runs in a cycle only when the last decision found the output low. In power-down an hv PMOS
+parks the output at the supply and the divider is opened at its top. A small synchronous sequencer releases the
+park switch on wake-up and raises READY once the output has settled.
+
+```
+ CLK ──► clkgen ──P1,P2──► clkdrv ──PHI1,PHI2──► pump (5 stages) ──┬──► VOUT (switch gates)
+           ▲   └─ CKC ─► comp ◄── TAP ── dac (rhigh string) ◄──────┤◄── park (hv PMOS to VDD)
+           │              │ ▲                  ▲ SEL[7:0]           └── reservoir 80 pF
+           └── ABOVE ◄────┘ └── REFF ◄─ VREF   │
+ PD, CODE[2:0] ──► seq ── PARK, RUN, SEL, READY
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | every block, and the pump's input |
+| VSS | ground | 0 V | substrate and return |
+| CLK | input | VDD CMOS, 10 MHz, 50 % | pump and comparator clock; may run in power-down |
+| PD | input | VDD CMOS, asynchronous | 1: power-down (output parked at VDD, pump and comparator stopped) |
+| CODE[2:0] | input | VDD CMOS, static | set point 1.5 V + 0.1 V x CODE; may change at any time, also after READY |
+| VREF | analog input | 0.6 V | the loop's reference; see its source requirement below |
+| VOUT | output | 1.5 to 2.2 V regulated; VDD in power-down | to the switch gates, 20 pF and 1 uA (2 uA held at slow) |
+| READY | output | VDD CMOS | 1: 32 clock cycles after the output first reached its set point, until PD |
+
+VOUT is the only pin above VDD. The devices that see it are hv (the park switch, the divider's feed and the
+level shifter, all rated 3.3 V) and the pump's own diodes and capacitors, each of which sees one stage's step.
+With the loop open (the comparator held low) the pump would rise toward its open-circuit voltage, 6.25 V at fast (the model bench's fit of the extracted pump, 4.15 V at slow); the park switch, feed and shifter are rated for 3.3 V, so the loop must not be opened in use.
+
+### VREF's source
+
+The comparator's kick and the REFF replica string draw charge from VREF at every decision. The mean current is
+small (under 1 nA), but the pin moves transiently at each decision and the trip point follows if the source
+cannot restore it within the cycle. VREF must come from a source of at most 10 kOhm, or be decoupled by at least
+10 pF at the pin for a source of up to 100 kOhm. Every whole-macro bench feeds VREF through 10 kOhm.
+
+| source | decoupling | trip error at TAP, codes 1.5 / 2.2 V | VREF's largest excursion |
+|---|---|---|---|
+| ideal (1 ohm) | none | +0.48 / +0.55 mV | 0.003 mV |
+| 10 kOhm | none | +0.48 / +0.55 mV | 17.5 mV |
+| 100 kOhm | none | **+4.64 / +4.91 mV** | 31.9 mV |
+| 10 kOhm | 10 pF | +0.80 / +0.98 mV | 0.64 mV |
+| 100 kOhm | 10 pF | +0.80 / +0.98 mV | 0.98 mV |
+
+Run: `signoff sim sweeps/vref.toml vref --corner typ` over the points above (`benches/vref.sp`, the mismatch
+deck's loop with mismatch off, schematic), typical corner. At slow and fast (`--corner slow,fast`, 10 and 100 kOhm, with and without 10 pF) 10 kOhm alone gives +0.48 to +0.98 mV and 100 kOhm alone +5.28 to +6.00 mV, and 10 pF holds both within +0.98 mV. The comparator's budget at TAP is 2 mV.
+
+## Operating conditions
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| VDD | 1.08 V | 1.2 V | 1.32 V |
+| temperature | 0 C | 27 C | 85 C |
+| CLK frequency | | 10 MHz | |
+| VREF | | 0.6 V | |
+| load current | | 1 uA | 2 uA (checked at slow) |
+| load capacitance (beside the 80 pF reservoir) | | 20 pF | |
+
+The corners simulated are typ (tt, 27 C, 1.2 V), slow (ss, 0 C, 1.08 V, bcs res, cap and hbt) and fast (ff, 85 C,
+1.32 V, wcs res, cap and hbt).
+
+## Characteristics
+
+Every figure in this section is from the clean-clone CI run named in the README's results, unless a line names
+another run. "Transistors" is the whole macro in ngspice with the pump, its clock drivers and the park block
+extracted from their layout (capacitance only) and the other blocks as schematics; "model" is `tonpump/model.py`,
+fitted at that corner by the model bench (`python3 -m tonpump.modelbench`) from block runs of the extracted pump
+and drivers.
+
+| parameter | condition | limit | typ | slow | fast |
+|---|---|---|---|---|---|
+| set point, code 1.5 V | 1 uA | 1.44 to 1.56 V | 1.5093 V / 1.5090 V | 1.5055 / 1.5048 V | 1.5133 / 1.5143 V |
+| set point, code 2.0 V | 1 uA | 1.92 to 2.08 V | 2.0073 / 1.9990 V | - / 1.9937 V | - / 1.9996 V |
+| set point, code 2.2 V | 1 uA | 2.112 to 2.288 V | 2.2083 / 2.2082 V | 2.2052 / 2.2050 V | 2.2123 / 2.2114 V |
+| model minus transistors, mean output | code 2.0 V | within 20 mV | -8.25 mV | - | - |
+| set point, code 2.2 V | 2 uA | at least 2.112 V | - | 2.2042 V (transistors) | - |
+| set point mean +-3 sigma, code 2.2 V | comparator and divider mismatch | 2.068 to 2.332 V | 2.1649 to 2.2443 V / 2.1497 to 2.2552 V | - / 2.1547 to 2.2512 V | - / 2.1418 to 2.2611 V |
+| ripple, peak to peak, code 1.5 V | 1 uA | at most 100 mV (stretch 50) | 25.7 / 24.6 mV | 17.2 / 17.4 mV | 34.5 / 33.0 mV |
+| ripple, peak to peak, code 2.2 V | 1 uA | at most 100 mV (stretch 50) | 20.6 / 20.3 mV | 12.6 / 13.4 mV | 30.2 / 28.5 mV |
+| wake-up, PD falling to within 2 % | code 2.0 V | at most 40 us | 5.91 / 6.20 us | 7.81 / 7.70 us | 5.21 / 5.50 us |
+| supply current, regulating | code 2.0 V, 1 uA | at most 25 uA | 10.08 uA (transistors) | - | - |
+| supply current, power-down | CLK running, no load | at most 1 uA | - | - | 0.630 uA (transistors) |
+| efficiency, load over supply power | code 2.2 V, 1 uA | stretch: at least 15 % | 17.25 % (transistors) | - | - |
+| trip noise at the output, rms | code 2.2 V | (own bound 5 mV) | 1.92 mV (model, an estimate from .noise) | 1.81 mV | 2.18 mV |
+
+Each cell gives the transistors first and the model second. The model's pump parameters at each corner, fitted
+by the same run: Vt 0.302 / 0.382 / 0.211 V, C 3.04 / 2.74 / 3.40 pF and
+Cs/C 0.032 / 0.008 / 0.065 (typ / slow / fast), which give an open-circuit output of 5.20 / 4.15 / 6.25 V
+and fit the pump's load lines at two supplies within 0.17 %. The output's capacitance, reservoir and load with
+their parasitics, is 100.2 / 92.2 / 108.2 pF. The model's set point is the divider's ratio (a dac block run)
+with the comparator's error at TAP (a trip run on a ramp falling at the load's droop rate), plus half a transfer
+less half a cycle's droop; the ripple is one transfer plus one cycle's droop; the wake-up is the Dickson charge
+equation integrated cycle by cycle from VDD, after the synchroniser, with the divider's lag in the climb. The
+model's trip runs clock the comparator with an ideal 1 ns edge where the macro has clkgen's slower, delayed CKC,
+which is most of its -8 mV against the transistors (design notes).
+
+### Set point against code
+
+The transistors are simulated at codes 0 and 7 at every corner and at code 5 at typ; the model predicts all eight
+codes. The crosses are the comparator's trip error at TAP, mismatch off, referred to the output (the mismatch
+bench at every code, typ). The middle codes trip 2 to 6 mV low at TAP: the compensated divider's middle taps do not
+follow the replica exactly (design notes), which is about 1 % at most at the output (-17 mV at code 3).
+
+![Set point against code](ds_setpoint.png)
+
+| code | target | model typ | model slow | model fast | trip error at TAP, typ (mismatch bench) |
+|---|---|---|---|---|---|
+| 0 | 1.5 V | 1.5090 V | 1.5048 V | 1.5143 V | +0.48 mV |
+| 1 | 1.6 V | 1.6030 V | 1.5979 V | 1.6051 V | -1.65 mV |
+| 2 | 1.7 V | 1.6927 V | 1.6908 V | 1.6894 V | -4.94 mV |
+| 3 | 1.8 V | 1.7891 V | 1.7884 V | 1.7860 V | -5.73 mV |
+| 4 | 1.9 V | 1.8912 V | 1.8893 V | 1.8888 V | -4.67 mV |
+| 5 | 2.0 V | 1.9990 V | 1.9937 V | 1.9996 V | -2.28 mV |
+| 6 | 2.1 V | 2.1087 V | 2.1018 V | 2.1134 V | +0.57 mV |
+| 7 | 2.2 V | 2.2082 V | 2.2050 V | 2.2114 V | +0.55 mV |
+
+### Wake-up
+
+From PD falling the sequencer releases the park switch after two clock edges, the pump runs every cycle until the
+first decision above the set point, and READY follows 32 cycles later.
+
+![Wake-up at three corners](ds_wakeup.png)
+
+### Regulation and ripple
+
+The loop is a clocked on/off loop. It has no linear amplifier and no self-biased block, so no phase margin
+applies: its behaviour is a limit cycle. Each burst, at 1 uA a single pump cycle, lifts the output by one transfer,
+(Voc - VOUT)(C + Cs)/N onto the output's 100 pF, and the load then discharges it until the next decision finds
+it low. The comparator decides on the rising CLK edge and the pump acts in the following cycle, so the output
+overshoots the trip point by at most one transfer. The ripple is this sawtooth, and the cycle-averaged output
+sits about half a transfer above the trip point.
+
+![Limit cycle at typ](ds_ripple.png)
+
+### Mismatch
+
+Thirty seeded samples of the comparator and divider (with the park block's feed) at typ, code 2.2 V: the output
+at the comparator's first decision above the set point. The samples' mean +-3 sigma is the row vout_2v2_3sigma in the
+table above (sigma 13.2 mV at the output). The model applies the kit's mismatch coefficients to the comparator's
+pairs (4.31 mV one sigma at TAP at typ, against 4.35 mV sampled by the comparator's own bench) and to the string's
+segments, and adds the noise estimate: 17.5 mV one sigma at the output at typ, so its 3-sigma band is wider than
+the samples' and on the safe side.
+
+![Set point spread](ds_mismatch.png)
+
+### Supply current
+
+![Supply current by block](ds_idd.png)
+
+The sequencer's cells are the stock flow's netlist as transistors; in power-down they draw 0.51 of the
+0.630 uA at fast, 85 C (the powerdown bench), with their clock gated off at its root.
+
+The clock drivers dominate: they charge the flying capacitors' bottom plates and the pump's input every cycle
+that the pump runs.
+
+### Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the comparator's noise is an
+estimate from `.noise`, made by the model bench at each corner. The input pair is biased at its operating point
+halfway through integration and its output noise is integrated over the bandwidth of the integration window (a
+rough estimate of the StrongARM's noise bandwidth). The divider string and its replica are a second `.noise`
+run; rhigh does make thermal noise there (1.02 times of 4kTR at typ). At typ this gives 0.47 mV rms at TAP
+from the pair and 0.23 mV from the string, so the trip point at code 2.2 V moves by 1.92 mV rms
+at the output (slow 1.81 mV, fast 2.18 mV). The model adds it to the
+mismatch spread in its 3-sigma band.
+
+## Layout
+
+The pump, its clock drivers and the park block with its level shifter are drawn by `layout/tonpump_layout.py`
+on the kit's PCells (`make layout`; the PNGs by `make layout-png`), each clean in the kit's DRC and matched in LVS
+by its own configuration in `signoff/`, and simulated extracted (capacitance) in every whole-macro figure above.
+The comparator, divider, clock generator and reservoir are schematics. The sequencer's cells are placed and
+routed by the stock flow (`flow/`) in a 160 um square block.
+
+| block | size |
+|---|---|
+| tonpump_pump | 270.30 x 79.76 um |
+| tonpump_clkdrv | 22.88 x 26.65 um |
+| tonpump_park | 15.18 x 19.59 um |
+
+![pump](layout_pump.png)
+![clkdrv](layout_clkdrv.png)
+![park](layout_park.png)
+
+## Sequencer timing
+
+| event | response | figure |
+|---|---|---|
+| PD rises | PARK = 1, RUN = 0 and READY = 0 at once, without a clock; the sequencer's clock stops | combinational |
+| PD rises | VOUT parked within 10 mV of VDD | 0.337 / 0.502 / 0.259 us (typ / slow / fast) |
+| PD falls | PARK = 0 and RUN = 1 after two rising CLK edges (reset synchroniser) | 2 cycles |
+| RUN rises | the comparator's first two decisions are ignored | 2 cycles |
+| first ABOVE counted | READY = 1 exactly 32 rising CLK edges after the edge that takes it; the sequencer's clock then stops | 32 cycles |
+| PD falls | READY rises, code 2.0 V (wakeup bench) | 8.55 / 11.55 / 6.85 us (typ / slow / fast) |
+| CODE changes | SEL follows at once, also after READY | combinational |
+
+0.337 / 0.502 / 0.259 us (typ / slow / fast) is the park block's own bench (signoff/tonpump_park.toml, drawn and extracted). The sequencer is
+`rtl/tonpump_seq.sv`, checked by its cocotb bench on the RTL and on the stock flow's gate netlist
+(seven cases each, no failure in the CI run named in the README).
+
+## What the macro does not do
+
+- It has no trim. The set point is untrimmed at every corner, within +-4 %.
+- It has one flying-capacitor bank. A second, selectable bank for tiles with higher gate leakage is planned.
+- It does not regulate a load above 2 uA (the pump's headroom at slow is checked at 2 uA).
+- It does not monitor its own output: READY says that the sequence has run, not that VOUT is within limits.
+- VREF is not buffered inside the macro.
