@@ -24,6 +24,7 @@ OFFSET_SIGMA = 4e-3          # comparator offset at TAP, the plan's sigma
 SEED = 20261223
 TOLERANCE = 0.04             # cycle average against the set point
 READY_LIMIT = 400            # edges from release to READY, worst code
+NO_READY_CYCLES = 200        # edges with VREF missing in which READY must stay low
 OUTPUTS = ("park", "run", "sel", "ready")
 
 # The kit's flip-flops and clock gate: on a gate netlist their clock pins are the sequencer's clock.
@@ -50,8 +51,10 @@ class Loop:
 
     The comparator decides DECIDE_NS after each rising CLK edge while RUN is high; the sequencer takes that
     decision at the next rising edge. Decisions are numbered from RUN rising: the first two are undefined
-    (driven X, or as `early` says) and must be ignored. The edge that takes the first decision that counts
-    with ABOVE = 1 is `counted_at`; READY must be low after edge counted_at + 31 and high after counted_at + 32.
+    (driven X, or as `early` says) and must be ignored. The edge that takes the first counted ABOVE = 1 after
+    a counted ABOVE = 0 is `counted_at`; READY must be low after edge counted_at + 31 and high after
+    counted_at + 32. `reference` is VREF as the comparator sees it (0 V: the pin left open); `forced` lists
+    counted decisions to drive in place of the comparator's, in order, before it takes over again.
     """
 
     def __init__(self, dut, seed: int = SEED):
@@ -63,10 +66,13 @@ class Loop:
         self.parked = True            # PARK seen high in the cycle
         self.edge = 0                 # rising CLK edges since the start
         self.early: list[int | None] = [None, None]
+        self.reference = VREF
+        self.forced: list[int] = []
         self.decision = 0             # decisions with RUN high since RUN rose
         self.driven: int | None = None
         self.driven_number = 0
         self.released_at: int | None = None
+        self.below_at: int | None = None     # edge that took the first counted ABOVE = 0
         self.counted_at: int | None = None
         self.ready_at: int | None = None
         self.ready_held = False       # READY high through the last whole cycle
@@ -78,6 +84,7 @@ class Loop:
         self.dut.pd.value = 1
         self.driven, self.driven_number = None, 0
         self.released_at = None
+        self.below_at = None
         self.counted_at = None
         self.ready_at = None
         self.ready_held = False
@@ -85,6 +92,7 @@ class Loop:
     def release(self):
         self.dut.pd.value = 0
         self.released_at = self.edge
+        self.below_at = None
         self.counted_at = None
         self.ready_at = None
 
@@ -112,9 +120,11 @@ class Loop:
             self.vout = VDD if self.parked else v_end
             self.v_start = self.vout
             self.parked = False
-            if (self.counted_at is None and self.released_at is not None and self.driven == 1
-                    and self.driven_number > IGNORED_DECISIONS):
-                self.counted_at = self.edge
+            if self.released_at is not None and self.driven_number > IGNORED_DECISIONS:
+                if self.below_at is None and self.driven == 0:
+                    self.below_at = self.edge
+                elif self.below_at is not None and self.counted_at is None and self.driven == 1:
+                    self.counted_at = self.edge
 
             await Timer(DECIDE_NS, "ns")
             self.check()
@@ -124,10 +134,12 @@ class Loop:
                 self.decision += 1
                 if self.decision <= IGNORED_DECISIONS:
                     value = self.early[self.decision - 1]
+                elif self.forced:
+                    value = self.forced.pop(0)
                 else:
                     code = self.code_of_sel()
                     tap = tap_ratio(code) if code is not None else 0.0
-                    value = int(self.vout * tap + self.offset > VREF)
+                    value = int(self.vout * tap + self.offset > self.reference)
                 self.driven, self.driven_number = value, self.decision
             else:
                 self.decision = 0
@@ -161,7 +173,7 @@ class Loop:
             self.error(f"RUN low {since} edges after PD fell")
         expected = int(self.counted_at is not None and self.edge >= self.counted_at + READY_CYCLES)
         if ready != expected:
-            where = "no counted ABOVE yet" if self.counted_at is None else \
+            where = "no counted ABOVE past a below yet" if self.counted_at is None else \
                 f"{self.edge - self.counted_at} edges after the first counted ABOVE"
             self.error(f"READY {ready}, expected {expected} ({where})")
         if ready and self.ready_at is None:
@@ -392,6 +404,63 @@ async def first_two_decisions_ignored(dut):
         dut._log.info("early decisions %s: first counted ABOVE %d edges after release, READY %d edges later",
                       early, first_counted, loop.ready_at - loop.counted_at)
     loop.early = [None, None]
+    verdict(loop, watch, extra)
+
+
+@cocotb.test()
+async def missing_reference(dut):
+    """VREF at 0 V: every counted decision is ABOVE = 1 and READY stays low; once VREF comes, READY follows."""
+    loop, watch = await start(dut, 7)
+    extra = []
+    for early in ((1, 1), (0, 0)):
+        loop.power_down()
+        loop.reference = 0.0
+        await edges(dut, 3)
+        loop.early = list(early)
+        loop.release()
+        await edges(dut, NO_READY_CYCLES)
+        await Timer(DECIDE_NS + 1, "ns")
+        if loop.ready_at is not None or bit(dut.ready) != 0:
+            extra.append(f"early {early}: READY {dut.ready.value} with VREF missing")
+        if loop.below_at is not None:
+            extra.append(f"early {early}: a counted decision below with VREF missing: the case is not exercised")
+        # VREF arrives: VOUT, drooped from VDD under the load, is below the set point, then the pump lifts it
+        loop.reference = VREF
+        if not await until_ready(dut, loop):
+            extra.append(f"early {early}: READY never rose once VREF came")
+            continue
+        if loop.ready_at - loop.counted_at != READY_CYCLES:
+            extra.append(f"early {early}: READY {loop.ready_at - loop.counted_at} edges after the first counted ABOVE")
+        dut._log.info("early decisions %s, VREF missing for %d edges: READY low; VREF back: first counted ABOVE "
+                      "%d edges after the first below, READY %d edges later", early, NO_READY_CYCLES,
+                      loop.counted_at - loop.below_at, loop.ready_at - loop.counted_at)
+    loop.early = [None, None]
+    verdict(loop, watch, extra)
+
+
+@cocotb.test()
+async def above_after_below(dut):
+    """Counted decisions forced: READY counts from the first ABOVE = 1 that follows an ABOVE = 0, not before."""
+    loop, watch = await start(dut, 3)
+    extra = []
+    for forced in ((0, 1), (1, 0, 1), (1, 1, 1, 0, 0, 0, 1), (0, 0, 1, 0, 1)):
+        loop.power_down()
+        await edges(dut, 3)
+        loop.forced = list(forced)
+        loop.release()
+        if not await until_ready(dut, loop):
+            extra.append(f"forced {forced}: READY never rose")
+            continue
+        gap = forced.index(1, forced.index(0)) - forced.index(0)
+        if loop.counted_at - loop.below_at != gap:
+            extra.append(f"forced {forced}: first counted ABOVE {loop.counted_at - loop.below_at} edges after "
+                         f"the first below, {gap} forced: the case is not exercised")
+        if loop.ready_at - loop.counted_at != READY_CYCLES:
+            extra.append(f"forced {forced}: READY {loop.ready_at - loop.counted_at} edges after the first "
+                         "counted ABOVE")
+        dut._log.info("forced %s: first counted ABOVE %d edges after release, READY %d edges later", forced,
+                      loop.counted_at - loop.released_at, loop.ready_at - loop.counted_at)
+        await edges(dut, 5)
     verdict(loop, watch, extra)
 
 

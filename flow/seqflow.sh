@@ -40,19 +40,43 @@ read_spef $final/6_final.spef
 foreach corner {slow fast} {
   foreach delay {max min} { report_checks -path_delay \$delay -scenes \$corner -format slack_only }
 }
+# the root gate's enable, bounded in the SDC: the flop on net stopped to the gate on clk
+set clock_pin [get_pins -of_objects [get_nets clk] -filter "direction == input"]
+set enable_flop [get_cells -of_objects [get_pins -of_objects [get_nets stopped] -filter "direction == output"]]
+set gate_enable {}
+foreach pin [get_pins -of_objects [get_cells -of_objects \$clock_pin] -filter "direction == input"] {
+  if {\$pin ne \$clock_pin} { lappend gate_enable \$pin }
+}
+foreach corner {slow fast} {
+  foreach delay {max min} {
+    puts "gate enable: \$corner \$delay"
+    report_checks -from \$enable_flop -to \$gate_enable -path_delay \$delay -scenes \$corner -format full_clock_expanded
+  }
+}
 EOF
 openroad -no_init -no_splash -exit "$work/corners.tcl" > "$work/corners.log" 2>&1 \
   || fail "the per-corner timing failed (log: $work/corners.log)"
 awk '$1 == "clk" {s[n++] = $2} END {if (n != 4) exit 1
   printf "slack per corner (ns): slow setup %s hold %s, fast setup %s hold %s\n", s[0], s[1], s[2], s[3]}' \
   "$work/corners.log" || fail "unreadable per-corner slack in $work/corners.log"
+# each report must hold the bound (group "path delay") and its slack
+gate=$(awk '/^gate enable: / {which = $3 " " $4; group = ""; next}
+  which != "" && /^Path Group:/ {group = $3 " " $4}
+  which != "" && / slack \((MET|VIOLATED)\)/ {if (group != "path delay") exit 1; s[n++] = $1; which = ""}
+  END {if (n != 4) exit 1; w = s[0]; for (i = 1; i < 4; i++) if (s[i] + 0 < w + 0) w = s[i]
+    printf "%s %s %s %s %s\n", w, s[0], s[1], s[2], s[3]}' "$work/corners.log") \
+  || fail "no bounded path from the stopped flop to the root clock gate in $work/corners.log"
+read -r gate_slack gate_slow_max gate_slow_min gate_fast_max gate_fast_min <<< "$gate"
+echo "gate enable slack (ns): slow max $gate_slow_max min $gate_slow_min, fast max $gate_fast_max min $gate_fast_min"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+echo "gate_enable_slack_ns = $gate_slack"
 
 # ---- the kit's DRC deck on the GDS, one thread ----
 # Density (Mx.j, AFil.g, GFil.g, TMx.c) is the finished tile's, after its fill: left to the macro's top level.
+# Flat mode finds what the default deep mode finds on a block this small, in about half the CPU time.
 drc_rc=0
-"$klayout_python" "$deck" --path="$final/6_final.gds" --topcell=tonpump_seq --mp=1 --no_density \
+"$klayout_python" "$deck" --path="$final/6_final.gds" --topcell=tonpump_seq --mp=1 --no_density --run_mode=flat \
   --run_dir="$work/drc" > "$work/drc.log" 2>&1 || drc_rc=$?
 drc=$(python3 -c '
 import glob, sys

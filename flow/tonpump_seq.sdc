@@ -14,3 +14,20 @@ set_false_path -from [get_ports pd]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+
+# The root clock gate's enable: `stopped` (taken on CLK falling) must reach the gate's pin within the CLK-low
+# half and not before CLK has fallen. OpenSTA infers no gating check on that pin, so the bound is explicit, from
+# the flop that drives net `stopped` to the gate's inputs other than CLK's (only its own pin has a path).
+# OpenSTA warns that those pins are no valid endpoints (STA-1551) and still times them as internal path
+# endpoints: seqflow's report holds the check at slow and fast, or the bench fails.
+set clock_pin [get_pins -of_objects [get_nets clk] -filter "direction == input"]
+set enable_flop [get_cells -of_objects [get_pins -of_objects [get_nets stopped] -filter "direction == output"]]
+if {[llength $clock_pin] != 1 || [llength $enable_flop] != 1} {
+  error "tonpump_seq.sdc: expected one gate on clk and one flop on stopped"
+}
+set gate_enable {}
+foreach pin [get_pins -of_objects [get_cells -of_objects $clock_pin] -filter "direction == input"] {
+  if {$pin ne $clock_pin} { lappend gate_enable $pin }
+}
+set_max_delay [expr 0.5 * $clk_period] -from $enable_flop -to $gate_enable
+set_min_delay 0 -from $enable_flop -to $gate_enable

@@ -1,17 +1,8 @@
 // tonpump_seq: the charge pump's power-down and wake-up sequencer.
-//
-// PD (asynchronous, high = power-down) parks the output, stops the pump and clears every flop at once,
-// without a clock. On PD falling, a two-flop reset synchroniser releases PARK and RUN together. The
-// comparator's first two decisions with RUN high are ignored (its SR latch starts undefined, and the first
-// CKC pulse may be a runt). From the first ABOVE = 1 after that, READY rises 32 CLK cycles later and holds
-// until PD. The sequencer's own clock is gated off at its root while PD is high and once READY is set, so
-// its cells draw only leakage then (design review, R1).
-//
-// SEL is decoded from CODE with no flop, so a code change re-targets the loop at once, also after READY
-// when the sequencer's clock has stopped (second review, case 1).
-//
-// ABOVE is sampled on the rising CLK edge: the comparator resolves at that same edge, so the sample is the
-// previous cycle's decision, settled for a whole cycle.
+// PD (asynchronous, high = power-down) parks the output, stops the pump and clears every flop; on PD falling a
+// two-flop synchroniser releases PARK and RUN. Of the comparator's decisions with RUN high the first two are
+// ignored, and READY rises 32 CLK cycles after the first decision above the set point that follows one below it.
+// The sequencer's own clock is gated off at its root while PD is high and once READY is set.
 `timescale 1ns / 1ps
 
 module tonpump_seq (
@@ -22,7 +13,7 @@ module tonpump_seq (
     output logic       park,    // 1: VOUT parked at VDD, divider string opened at its top
     output logic       run,     // 1: clkgen may pump and clock the comparator
     output logic [7:0] sel,     // one-hot divider tap select
-    output logic       ready    // 1: 32 cycles after the first ABOVE
+    output logic       ready    // 1: 32 cycles after the first counted ABOVE past a below
 );
 
   localparam int unsigned ReadyCycles = 32;
@@ -31,7 +22,8 @@ module tonpump_seq (
   // One AND gate takes CLK first: while PD is high, or once READY has been passed to `stopped`, its output is
   // static and nothing behind it toggles (only CLK's own input pin sees the clock). `stopped` is taken on the
   // falling edge, so the gate closes while CLK is low and never cuts a high phase short. PD falling while CLK is
-  // high gives an early rising edge: the reset synchroniser below is there for exactly that.
+  // high gives an early rising edge: the reset synchroniser below is there for exactly that. The flow's
+  // constraints bound `stopped` to the gate's pin within half a cycle, since OpenSTA does not infer that check.
   logic pd_n;     // one inverter feeds every flop's active-low clear
   logic ready_q;
   logic stopped;
@@ -56,16 +48,21 @@ module tonpump_seq (
     end
   end
 
-  // ---- ignore the comparator's first two decisions with RUN high ----
+  // ---- the comparator's decisions with RUN high ----
+  // 0 and 1: the first two, ignored (its SR latch starts undefined, and the first CKC pulse may be a runt);
+  // 2: counted, none below the set point yet; 3: one below seen. VOUT starts at VDD, below every set point,
+  // so a normal wake-up passes through 3; with VREF missing every decision is above and READY never rises.
+  // ABOVE is taken at the rising CLK edge at which the comparator resolves: it is the previous cycle's decision.
   logic [1:0] decisions;
-  logic       armed;
-  assign armed = (decisions == 2'd2);
+  logic       below;
+  assign below = (decisions == 2'd3);
   always_ff @(posedge gclk or negedge pd_n) begin
     if (!pd_n) decisions <= 2'd0;
-    else if (sync2 && !armed) decisions <= decisions + 2'd1;
+    else if (sync2 && !decisions[1]) decisions <= decisions + 2'd1;
+    else if (decisions == 2'd2 && !above) decisions <= 2'd3;
   end
 
-  // ---- READY: 32 cycles after the first ABOVE = 1 ----
+  // ---- READY: 32 cycles after the first ABOVE = 1 that follows a decision below ----
   logic       seen;
   logic [4:0] count;
   always_ff @(posedge gclk or negedge pd_n) begin
@@ -74,7 +71,7 @@ module tonpump_seq (
       count   <= 5'd0;
       ready_q <= 1'b0;
     end else if (!seen) begin
-      if (armed && above) seen <= 1'b1;
+      if (below && above) seen <= 1'b1;
     end else if (!ready_q) begin
       count <= count + 5'd1;
       if (count == 5'(ReadyCycles - 1)) ready_q <= 1'b1;
@@ -86,6 +83,7 @@ module tonpump_seq (
   assign run   = !pd && sync2;
   assign ready = !pd && ready_q;
 
+  // SEL from CODE with no flop: a code change re-targets the loop also after READY, with the clock stopped
   always_comb begin
     sel = 8'b0;
     sel[code] = 1'b1;

@@ -1,7 +1,4 @@
-"""The sequencer's RTL on Icarus: a code change after READY re-targets SEL (second review, case 1).
-
-A first self-checking case ahead of the sequencer's cocotb bench (not built yet; see signoff/pending).
-"""
+"""The sequencer's RTL on Icarus, without cocotb: a code change after READY re-targets SEL."""
 
 from __future__ import annotations
 

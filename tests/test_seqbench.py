@@ -12,8 +12,9 @@ from tonpump import seqbench
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-CASES = ["reset_no_x", "ready_after_32_cycles", "first_two_decisions_ignored", "pd_at_any_cycle",
-         "code_change_after_ready", "clock_stopped", "regulation_every_code"]
+CASES = ["reset_no_x", "ready_after_32_cycles", "first_two_decisions_ignored", "missing_reference",
+         "above_after_below", "pd_at_any_cycle", "code_change_after_ready", "clock_stopped",
+         "regulation_every_code"]
 
 
 def runner(*args: str) -> subprocess.CompletedProcess:
