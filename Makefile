@@ -21,8 +21,10 @@ PYTHON_EXE ?= $(PYTHON)
 RTL        := rtl/tonpump_seq.sv
 SEQ_PORTS  := clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready
 export TMPDIR ?= /tmp
+# the wakeup run at typ, one core (the run-time table in the README)
+RUN_MINUTES := 4
 
-.PHONY: all rtl pydeps run test pytest signoff pending clean layout layout-png handover powerup crossings pdentry r11 vref
+.PHONY: all rtl pydeps run test pytest signoff pending clean layout layout-png handover powerup crossings pdentry r11 vref clkstop
 
 # The Python packages the project imports (numpy: measure; matplotlib: plot; pytest: tests; cocotb: the
 # sequencer's bench), from PyPI when missing, so that `make run` and `make test` set themselves up on a fresh
@@ -35,7 +37,12 @@ all: rtl
 
 # The sequencer as d_cosim runs it (Icarus) and as transistors: the cells that the stock flow (ORFS, flow/config.mk)
 # places and routes, each in its own SPICE port order. All are build products, never committed.
-rtl: build/rtl/tonpump_seq_cosim.vvp build/rtl/tonpump_seq_cells.spice
+rtl: build/rtl/tonpump_seq_cosim.vvp build/rtl/tonpump_seq_cells.spice build/rtl/stdcells.spice
+
+# the kit's cells for the setpoint deck's second circuit (benches/seqcells.cir), which signoff does not supply
+build/rtl/stdcells.spice: $(CELLS_SPICE)
+	@mkdir -p $(@D)
+	echo ".include $(CELLS_SPICE)" > $@
 
 build/rtl/tonpump_seq_cosim.vvp: $(RTL) rtl/tonpump_seq_cosim.sv
 	@mkdir -p $(@D)
@@ -70,9 +77,11 @@ build/rtl/tonpump_seq_final.v: $(FLOW_FINAL)/6_final.odb
 build/rtl/tonpump_seq_cells.spice: build/rtl/tonpump_seq_final.v tonpump/v2spice.py
 	$(PYTHON) -m tonpump.v2spice $< $(CELLS_SPICE) tonpump_seq_cells $(SEQ_PORTS) > $@.tmp && mv $@.tmp $@
 
-run: pydeps rtl layout
+# The wake-up deck alone needs the sequencer's Icarus build, not the flow's cells
+run: pydeps build/rtl/tonpump_seq_cosim.vvp layout
+	@echo "make run: the drawn core (about 0.3 min), then the macro from PD falling at typical, code 2.0 V (about $(RUN_MINUTES) min on one core)"
 	@mkdir -p build/run
-	set -o pipefail; signoff sim $(CONFIG) wakeup --corner typ --out build/run/sim | tee build/run/run.log
+	set -o pipefail; signoff sim sweeps/run.toml wakeup --corner typ --out build/run/sim | tee build/run/run.log
 	$(PYTHON) -m tonpump.plot $$(ls build/run/sim/spec/wakeup/typ*/wakeup.raw | head -n 1) \
 	  build/run/vout.png "tonpump: VOUT from PD falling, typ, code 2.0 V (make run)"
 
@@ -115,6 +124,10 @@ r11: layout
 	signoff sim sweeps/r11_nodiv.toml mismatch_nodiv --samples 30 --out build/sweeps/r11/nodiv
 	signoff sim sweeps/r11_comp_dac.toml comp_dac --samples 30 --out build/sweeps/r11/comp_dac
 	signoff sim sweeps/r11_comp.toml comp --samples 30 --out build/sweeps/r11/comp
+
+# CLK held low and held high after READY (R17), code 2.2 V, typical: what the output does when CLK stops
+clkstop: rtl layout
+	signoff run sweeps/clkstop.toml -j 2 --out build/sweeps/clkstop
 
 # VREF's source requirement (the datasheet's pin table): trip error against source resistance and decoupling
 vref:

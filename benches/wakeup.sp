@@ -4,6 +4,7 @@ tonpump wakeup: the whole macro from PD falling at code 2.0 V, until the cycle-a
 * VOUT lies within 2 % of the final value (the mean of the last 10 us), and vfinal (V).
 * The sequencer acts through d_cosim; its standard cells are not needed here (no current figure).
 .param code=5 iload=1u
+.param tstop={vdd < 1.14 ? 21u : vdd < 1.26 ? 19u : 18u}
 .include $ROOT/ip/tonpump.spice
 
 Vdd vdd 0 {vdd}
@@ -34,7 +35,8 @@ Iload vout 0 {iload}
 * d_cosim bridges); see the design notes. Steps bounded to 2 ns: the setpoint run at slow, code 2.2 V, 2 uA
 * stopped with 'Timestep too small' at a pumpsub pnpMPA at 4.17 us without it (design notes)
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
-.tran 5n 45u 0 2n
+* long enough for the measure's final value, the mean of the last 10 us, to start after the wake-up
+.tran 5n {tstop} 0 2n
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)
 run

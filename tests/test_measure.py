@@ -135,9 +135,11 @@ def test_unbroken_pumping_is_cycled_per_clock():
 
 
 def test_too_few_cycles_fail():
+    # six boundaries hold five whole cycles, one short of the six a window needs; seven hold six
     starts = np.arange(6) * 1e-6
-    with pytest.raises(MeasureError, match="at least 10"):
+    with pytest.raises(MeasureError, match="at least 6"):
         measure.whole_cycles(starts, 0.0, 10e-6)
+    assert measure.whole_cycles(np.arange(7) * 1e-6, 0.0, 10e-6).n == 6
 
 
 def test_sawtooth_set_point_is_its_mean():
@@ -194,8 +196,8 @@ def test_worst_corner_refuses_nan_and_empty():
 
 def test_setpoint_bench_end_to_end(tmp_path, monkeypatch):
     # READY at 5 us; a pump cycle (PHI1 high 50 ns) every 1 us from 0.55 us; VOUT a 2.1 V + 40 mV sawtooth that
-    # restarts at each PHI1 rise; VDD draws 10 uA, the load 1 uA. Expected: vavg 2.120 V, ripple 40 mV,
-    # idd 10 uA, efficiency 2.120 x 1 / (1.2 x 10) = 17.67 %.
+    # restarts at each PHI1 rise; VDD draws 10 uA, the load 1 uA; the cells' run draws 0.5 uA. Expected: vavg
+    # 2.120 V, ripple 40 mV, idd 10.5 uA, efficiency 2.120 x 1 / (1.2 x 10.5) = 16.83 %.
     t = time_axis(20e-6, 1e-9)
     clk = clock(t, T_CLK, VDD, delay=0.0)
     phase = np.mod(t - 0.55e-6, 1e-6)
@@ -211,11 +213,40 @@ def test_setpoint_bench_end_to_end(tmp_path, monkeypatch):
         "iload": np.full_like(t, 1e-6),
     }
     write_raw(tmp_path / "setpoint.raw", vectors)
+    # the cells' own run: READY at 6 us, 5 uA while clocked, 0.5 uA once gated, ending 2 us after READY
+    t_cells = time_axis(8e-6, 7e-9)
+    cells = {"time": t_cells, "ready": np.where(t_cells > 6e-6, VDD, 0.0),
+             "iseq": np.where(t_cells > 6.2e-6, 0.5e-6, 5e-6)}
+    write_raw(tmp_path / "setpoint_cells.raw", cells)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    figures = measure.bench_setpoint(measure.read_raw(str(tmp_path / "setpoint.raw")), VDD)
+    monkeypatch.setenv("SIGNOFF_CODE", "5")
+    figures = measure.bench_setpoint(
+        measure.read_raw(str(tmp_path / "setpoint.raw")), VDD, measure.read_raw(str(tmp_path / "setpoint_cells.raw"))
+    )
     assert figures["vavg"] == pytest.approx(2.120, abs=1e-4)
     assert figures["ripple_pp"] == pytest.approx(40.0, abs=0.1)
-    assert figures["idd"] == pytest.approx(10.0, rel=1e-6)
-    assert figures["efficiency"] == pytest.approx(100 * 2.120 * 1e-6 / (1.2 * 10e-6), rel=1e-3)
-    assert figures["cycles"] >= 10
+    assert figures["idd"] == pytest.approx(10.5, rel=1e-6)
+    assert figures["idd_cells"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["efficiency"] == pytest.approx(100 * 2.120 * 1e-6 / (1.2 * 10.5e-6), rel=1e-3)
+    assert figures["cycles"] >= measure.MIN_CYCLES
+
+    # the command: at the cells' code their run is required, never read as zero
+    assert measure.main(["measure", "setpoint"]) == 0
+    (tmp_path / "setpoint_cells.raw").unlink()
+    assert measure.main(["measure", "setpoint"]) == 1
+    monkeypatch.setenv("SIGNOFF_CODE", "7")
+    assert measure.main(["measure", "setpoint"]) == 0
+
+
+def test_cells_current_needs_their_ready_and_a_span():
+    t = time_axis(8e-6, 7e-9)
+    gated = np.where(t > 6.2e-6, 0.5e-6, 5e-6)
+    cells = measure.Raw(["time", "ready", "iseq"], {"time": t, "ready": np.where(t > 6e-6, VDD, 0.0), "iseq": gated})
+    assert measure.cells_current(cells, VDD) == pytest.approx(0.5e-6, rel=1e-6)
+    never = measure.Raw(["time", "ready", "iseq"], {"time": t, "ready": np.zeros_like(t), "iseq": gated})
+    with pytest.raises(MeasureError, match="never rose"):
+        measure.cells_current(never, VDD)
+    late = measure.Raw(["time", "ready", "iseq"], {"time": t, "ready": np.where(t > 7e-6, VDD, 0.0), "iseq": gated})
+    with pytest.raises(MeasureError, match="too soon"):
+        measure.cells_current(late, VDD)

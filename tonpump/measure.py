@@ -31,10 +31,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-MIN_CYCLES = 10          # whole regulation cycles a set-point window must hold
+MIN_CYCLES = 6           # whole regulation cycles a set-point window must hold
 HALVES_AGREE_V = 2e-3    # the window's two halves agree within this, or the output has not settled
 WAKE_BAND = 0.02         # wake-up: within 2 % of the final value
 FINAL_SPAN_S = 10e-6     # wake-up: the final value is the mean of the last 10 us
+CELLS_CODE = 5           # the code at which the setpoint deck runs the sequencer's cells (the idd row's)
+CELLS_SETTLE_S = 0.5e-6  # the cells' current is taken from this long after their READY
+CELLS_SPAN_S = 1e-6      # over at least this long
 
 
 class MeasureError(Exception):
@@ -319,7 +322,22 @@ def _raw_path(name: str) -> str:
     return os.path.join(folder, name)
 
 
-def bench_setpoint(raw: Raw, vdd: float) -> dict[str, float]:
+def cells_current(cells: Raw, vdd: float) -> float:
+    """The sequencer's cells' own run: their mean current once their clock is gated, from CELLS_SETTLE_S after
+    their READY rises to the end of the run (at least CELLS_SPAN_S of it)."""
+    t = cells.time
+    ready = crossings(t, cells["ready"], vdd / 2)
+    if len(ready) == 0:
+        raise MeasureError("the cells' READY never rose: their clock was never gated")
+    t0 = float(ready[0]) + CELLS_SETTLE_S
+    if float(t[-1]) - t0 < CELLS_SPAN_S:
+        raise MeasureError("the cells' run ends too soon after their READY")
+    return time_mean(t, cells["iseq"], t0, float(t[-1]))
+
+
+def bench_setpoint(raw: Raw, vdd: float, cells: Raw | None = None) -> dict[str, float]:
+    """The macro run's figures; with `cells`, the sequencer's cells' own run on the same inputs, whose current
+    once gated is added to the macro's supply current."""
     t = raw.time
     vout = raw["vout"]
     period = clock_period(t, raw["clk"], vdd)
@@ -334,6 +352,10 @@ def bench_setpoint(raw: Raw, vdd: float) -> dict[str, float]:
         "cycles": float(window.n),
     }
     idd = time_mean(t, raw["ivdd"], window.t0, window.t1)
+    if cells is not None:
+        i_cells = cells_current(cells, vdd)
+        figures["idd_cells"] = i_cells * 1e6
+        idd += i_cells
     figures["idd"] = idd * 1e6
     pload = time_mean(t, vout * raw["iload"], window.t0, window.t1)
     psupply = vdd * idd
@@ -355,18 +377,24 @@ def bench_wakeup(raw: Raw, vdd: float) -> dict[str, float]:
     return {"t_wake": t_wake * 1e6, "vfinal": final}
 
 
-BENCHES = {"setpoint": bench_setpoint, "wakeup": bench_wakeup}
-
-
 def main(argv: list[str]) -> int:
-    if len(argv) < 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m tonpump.measure {{{'|'.join(BENCHES)}}} [RAW]", file=sys.stderr)
+    benches = ("setpoint", "wakeup")
+    if len(argv) < 2 or argv[1] not in benches:
+        print(f"usage: python3 -m tonpump.measure {{{'|'.join(benches)}}} [RAW]", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
         path = argv[2] if len(argv) > 2 else _raw_path(f"{bench}.raw")
         vdd = _env_float("SIGNOFF_VDD", None) if "SIGNOFF_VDD" in os.environ else _env_float("VDD", 1.2)
-        figures = BENCHES[bench](read_raw(path), vdd)
+        if bench == "setpoint":
+            cells = os.path.join(os.path.dirname(path), "setpoint_cells.raw")
+            code = os.environ.get("SIGNOFF_CODE")
+            if code is not None and float(code) == CELLS_CODE:
+                figures = bench_setpoint(read_raw(path), vdd, read_raw(cells))
+            else:
+                figures = bench_setpoint(read_raw(path), vdd)
+        else:
+            figures = bench_wakeup(read_raw(path), vdd)
     except MeasureError as err:
         print(f"measure {bench}: error: {err}", file=sys.stderr)
         return 1

@@ -1,0 +1,36 @@
+tonpump setpoint, second circuit: the sequencer's standard cells alone, on the macro run's CLK, PD, CODE and ABOVE
+* Sourced by benches/setpoint.sp after the macro run, in its run folder: cells_header.sp is that run's own
+* header (the corner's models, temperature, vdd and code), above.txt the macro's ABOVE; stdcells.spice (the
+* kit's cells) and tonpump_seq_cells.spice (the flow's netlist) come from `make rtl`.
+.include cells_header.sp
+.include stdcells.spice
+.include tonpump_seq_cells.spice
+
+Vdd vdd 0 {vdd}
+Vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vpd pdi 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+
+* the tile's drivers, as in the macro run
+Vtile vtile 0 {vdd}
+Xbclk clk clki vtile 0 sg13g2_buf_2
+Xbpd pd pdi vtile 0 sg13g2_buf_2
+Xbc2 code2 code2i vtile 0 sg13g2_buf_2
+Xbc1 code1 code1i vtile 0 sg13g2_buf_2
+Xbc0 code0 code0i vtile 0 sg13g2_buf_2
+Vcode2 code2i 0 {vdd*floor(code/4)}
+Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
+
+* ABOVE as the comparator's latch drove it in the macro run
+Aabove %vd([above 0]) above_wave
+.model above_wave filesource (file="above.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
++ timerelative=false amplstep=false)
+
+* outputs unloaded: in the macro d_cosim takes them
+Xseqcells clk pd above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
++ c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
+Vi_seq vdd vdd_seq 0
+
+* a looser tolerance than the macro's: the figure is a mean over a microsecond of leakage
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 cshunt=1e-15
+.end
