@@ -1,243 +1,283 @@
 # tonpump: design notes
 
-Each design failure met on the way: what failed, its cause, its fix. Figures name the run that made them.
+These notes record each design failure we met on the macro, its cause and the fix that stands, block by block.
 
-- Whole macro, wakeup deck at typ (`signoff sim signoff/dev_lead.toml wakeup --corner typ`, first cut of every
-  block): the loop regulates (READY at 9.35 us, VOUT 2.01 to 2.05 V at code 5 between 12 and 23 us), but the
-  transient stops with "Timestep too small" at a CLK falling edge (23.4 us; 20.5 us with reltol 1e-3). Cause,
-  found by variants of the deck at typ (`signoff sim signoff/dev_lead.toml vN --corner typ`): the kit's pnpMPA in
-  pumpsub. Without pumpsub the run ends (t_wake 9.20 us); with reltol 1e-3 ngspice names a pnpMPA instance
-  (xq3); trap integration, maxord 2, a 2 ns step limit, rshunt and 1 ns d_cosim bridge delays each still stopped
-  between 12 and 40 us, as did gmin 1e-10, itl4 100 and a 100 ohm emitter resistor. First fix: abstol 100 pA and
-  vntol 10 uV in every whole-macro deck (variant w3: t_wake 9.60 us at typ); the currents judged are 1000 times
-  larger. That was not enough: in CI's run of commit 7236941 the setpoint deck at typ, code 5 stopped at 21.35 us
-  (ngspice named xdut.xpumpsub.xq0), and the same deck without the sequencer's cells stopped at 6.20 us, 0.3 ns
-  into a CLK falling edge ("cause unrecorded"). Cause: nodes with no capacitance of their own, inside the kit's
-  pnpMPA (its model has no transit time, so no diffusion charge) and at the d_cosim bridges, meet the pump's
-  edges. Second fix: cshunt = 1 fF from every node to ground, the least wiring capacitance a drawn node has.
-  Runs at typ (`signoff sim signoff/dev_lead.toml eN --corner typ`): the wakeup deck with default tolerances and
-  cshunt ends (t_wake 9.40 us) where it stopped at 14.2 us without; the setpoint deck without the cells, with
-  cshunt, ends (vavg 2.0286 V, idd 9.57 uA without the cells).
-- Comparator offset: 4.35 mV sigma at typ (30 samples, `dev_dac` comp bench) against the 4 mV block budget; the
-  input pair and the regenerative nmos dominate (2.70 and 2.22 mV). Fix proposed (longer devices, 2.81 mV), not
-  yet adopted.
-- Clock generator: less dead time between P1 and P2 than the few ns the block's comments aim at. Clkgen bench
-  (`signoff sim signoff/dev_pdentry.toml clkgen --corner typ`, and slow, fast): 0.74 / 0.83 ns at typ, 1.08 to
-  1.29 ns at slow, 0.57 to 0.63 ns at fast, at clkgen's own outputs; no overlap (min(P1, P2) <= 0.37 mV). Its
-  supply current with the bench's 30 fF of loads is 0.58 uA at typ against the 0.5 uA budget (0.22 uA without
-  them). An earlier version gave 0.36 ns; hv devices in the NOR enable gave ~4 ns in a scratch copy, not yet in
-  the block. Whether PHI1 and PHI2 overlap after the drivers is not measured yet.
-- Pump bench: `iout` printed negative (ngspice's i(V) is positive into the held source); figure names built from
-  a value with a dot were cut by signoff at the dot. Fix: sign corrected; tags in tenths of a volt (iout_15 at 1.5 V).
-- Sequencer cells: 0.404 uA of leakage at fast (ff, 85 C, 1.32 V) with the clock gated, PD high (powerdown deck
-  in the clean-clone `.ci/run` of commit f53a1af; idd_pd 0.480 uA in all), far above the design review's 0.1 uA
-  share for them; the rest of the macro draws 0.076 uA there (`signoff sim signoff/tonpump.toml powerdown --corner fast`,
-  commit after d738b1f: clkdrv 0.038, comparator 0.010, clkgen 0.013, dac 0.006, pump 0.005, park 0.004 uA). Not a failure of the row (limit 1 uA), but of the
-  budget's split.
-- Setpoint deck in CI's run of commit 7236941: every run but one ended in an ngspice error. Cause: the per-block
-  current probes were named i(xdut.vi_clkgen); ngspice names a flattened source v.xdut.vi_clkgen. Fix:
-  i(v.xdut.vi_*). The measure code then could not find `ivdd`: ngspice writes a vector made by `let ivdd = -i(vdd)`
-  as i(ivdd) and node vectors as v(vout). Fix: the raw reader accepts NAME, v(NAME) and i(NAME).
-- Setpoint at fast, code 1.5 V (same CI run, raw file read afterwards): only 9 whole regulation cycles between
-  READY and the end of a 60 us run (a cycle lasts ~6 us there: the strong pump refills in one or two pump
-  cycles, then the 1 uA load takes ~6 us to pull VOUT back down), below the measure's minimum of 10. Fix: the run
-  is 80 us.
-- Setpoint at slow, code 2.2 V, 2 uA (same CI run): ngspice had not finished after the bench's 60 minutes, with
-  eight setpoint runs (each with the sequencer's 55 cells as transistors) sharing the machine. Fix: the bench's
-  time-out is 120 minutes.
-- Comparator kickback through the divider (design review R4), mismatch deck with mismatch off
-  (`signoff sim signoff/dev_mismatch.toml mismatch --corner typ,slow,fast --at code=0,7 --samples 0`): with REFF
-  fed through a single 0.95 MOhm rhigh and one on gate, the trip sat 4.6 to 6.2 mV high at TAP (+14 to +23 mV at
-  the output) at every corner and both codes, against the 2 mV budget. The kick itself was common-mode (70 to
-  88 mV on each input, ~16 mV differential). Cause: an AC run of the dac alone gave TAP 0.5 MOhm in parallel with
-  208 fF at 10 MHz, REFF 1.0 MOhm with 179 fF: the string's distributed parasitics make TAP lossy, the lumped
-  replica not. With ideal equal networks on both inputs the comparator alone gave 0.16 to 0.24 mV. Tried on
-  copies: seven off gates on REFF (5.0 to 5.2 mV), a larger REFF cap (6.0 to 6.2 mV, worse), a whole replica string
-  (0.24 to 0.60 mV at every corner and both codes). Fix: the replica string, both ends on VREF (no current), with
-  the mux's seven off gates on REFF; about 1490 um more of 0.5 um rhigh.
-- Mismatch deck: one of 30 seeded samples at typ stopped with "Timestep too small" at the dac's tap 7 on a CKC
-  edge; rshunt 1e12 or cshunt 1 fF each let it finish. Fix: both, as in the whole-macro decks. A first version
-  failed every measure since v(vdd), which the thresholds use, was not saved; the run failed and printed no vtrip.
-- Pump diodes' substrate loss (design review R3), pump bench clocked without a break with VOUT held
-  (`signoff sim signoff/dev_pump.toml pump --corner typ` and `--corner fast`): the pnpMPA collectors take 8.2 to
-  11.1 % of the delivered charge at fast and 0.8 to 4.7 % at typ (1.1 to 2.4 V), against the 2 % budget; the
-  largest source-well forward bias is 0.81 to 0.93 V. Cause: clkdrv's ~1 ns edges drive each diode's Vsd
-  above 0.8 V at the start of every transfer, where the p+/n-well junction conducts as the PNP's emitter. Not
-  fixed in the first cut: the review's fix (3 to 10 ns driver edges at every corner, wider diodes) goes with the
-  pump's drawing. The whole-macro rows already count the loss (pumpsub is in every deck).
-- Set point at fast, code 1.5 V, in the clean-clone `.ci/run` of commit f53a1af: the measure refused the run
-  ("the window's halves differ by 2.03 mV: not settled"). Reading the raw file cycle by cycle: from 14.5 us on,
-  every regulation cycle is a burst of two pump cycles lasting 5.0 us (cycle averages 1.5220 to 1.5232 V),
-  except two single-pump cycles of 2.6 us (1.509 V), at 64.4 and 77.0 us, both in the second half. The loop had
-  settled; the halves' means differed only by where those two fell. Fix in the measure: each half is the
-  median of its cycle averages (a drift still moves the medians: the drift case of the pytest cases still
-  fails), and a pytest case with this two-pattern cycle. vavg is unchanged (the time-mean of whole cycles):
-  1.52176 V there.
-- Mismatch deck in the same run: seeds 13 and 16 of the 30 samples at typ stopped with "Timestep too small" at
-  STRTOP or the shifter's PG, at CKC rising edges (2.45 and 16.75 us). Their netlists rerun by hand: abstol 100 pA
-  or gmin 1e-13 still stopped; trap integration, a 2 ns step bound, or cshunt 3 or 10 fF each let both finish,
-  their trips within 3 mV of each other at the output. Fix: the 2 ns step bound (no added capacitance).
-- Wake-up overshoot at fast, code 1.5 V (clean-clone `.ci/run` of commit f53a1af, setpoint's vmax_wake): VOUT
-  peaks at 1.640 V, 9.3 % over target, against the design review's R2 bound of target + 5 % (met at typ,
-  1.573 V, and at slow). Read from that run's raw file: the pump runs 12 cycles from 1.20 us, VOUT climbing
-  ~0.25 V/us (~27 mV a pump cycle), crosses 1.5 V at ~1.8 us, and the pump goes on until 2.30 us, about five
-  pump cycles past the set point. Likely cause, not yet confirmed (TAP was not saved): TAP lags VOUT during so
-  fast a climb (~0.16 us at the tap's 150 fF, more along the string's distributed capacitance). Not fixed in
-  the first cut: it goes with the corners (probe TAP; a smaller first burst, or a faster tap).
-- Powerdown deck: it saved the per-block current probes under the names i(xdut.vi_*), which ngspice does not
-  know (a flattened source is v.xdut.vi_*), and measured none of them, so the power-down split by block was never
-  printed. Fix: the right names, and each block's mean current from 2 to 4 us printed (i_*_pd_ua).
-- Pump diodes (R9): 12 um diodes (one finger, 0.15 um) with pumpsub's emitter areas from their drawn sources
-  (12 um x 0.34 um). Pump bench, first-cut drivers (`signoff sim` of the pump bench at fast on a
-  configuration of the schematics): substrate charge 0.18 / 0.17 % clocked without a break and 0.076 /
-  0.042 % one cycle in ten (1.5 / 2.2 V), peak source-well forward bias 720 / 712 mV, against 8.2 to 11.1 % with
-  the 3 um diodes.
-- Comparator clock (R8): CKC delayed on its rising edge by an rhigh RC (0.5 um x 494 um; its own distributed
-  capacitance is the C) into a footed dynamic stage that is precharged, and the RC reset, while the gated clock is
-  low. Clkgen bench (`signoff sim` at typ, slow and fast, schematics): CKC rises 19.9 / 23.8 /
-  13.8 ns after CLK (typ / slow / fast), falls 0.5 to 1.2 ns after it. Tried first: a plain inverter behind the RC
-  (15 ns, but 1.6 uA at typ and 3.3 uA at fast of crowbar current through its slow input), and the dynamic stage
-  without the reset (at typ and fast the RC was not discharged in the 50 ns low half, and the delay collapsed).
-  Cost: the RC's charge, C VDD f, ~0.5 uA: clkgen draws 1.36 uA enabled at typ (was 0.58), over the plan's
-  0.5 uA share; the supply-current row (25 uA) and the efficiency stretch keep their margin (see the results).
-- Non-overlap at the pump (R9's test, `benches/phases.sp`: clkgen, clkdrv and the pump, max of min(PHI1, PHI2)):
-  the first-cut drivers gave 39.7 / 33.0 / 51.7 % of VDD (typ / slow / fast) against 10 %. Read from the
-  waveforms: the phase held low is lifted by the other phase's transfer current through its last NMOS (4 and
-  2.7 um): at typ PHI1 was at 0.10 V when PHI2 rose and went back to 0.22 V. Attempt 1, the last NMOS four times
-  wider: 6.7 / 5.0 / 9.8 %, but at fast the substrate charge rose to 1.94 % and the forward bias to 853 mV (the
-  faster fall drives the diodes harder). Attempt 2, split-gate last stages (each device's gate from its own
-  pre-driver, fast off, slow on through a 0.3/0.5 um device) with the wide NMOS: substrate 0.33 % at fast, but the
-  slowed edges overlapped in time (21 to 32 %, dead time negative); feeding each phase back into the other chain's
-  second stage did not help (21 to 25 %). Fix: the split-gate drivers and clkgen's dead time raised from 0.6-1.3 ns
-  to 2.4-4.4 ns (the NORs' enable pmos 8 um long in place of 2 um): 6.1 / 4.6 / 8.4 %; substrate charge 0.015 to
-  0.33 %, forward bias at most 748 mV, output current unchanged (34.3 uA at fast, 10.9 uA at slow into 2.2 V).
-  Clkgen draws 1.36 uA at typ with it (1.10 slow, 2.29 fast).
-- Clock drivers' own dead time after the split-gate change (`benches/clkdrv.sp`, ideal phases 2.2 ns apart into
-  the bottom plates, drawn and extracted): 2.01 / 1.53 / 2.27 ns at typ / slow / fast against the 2.0 ns row, the
-  first-cut drivers 2.92 / 2.88 / 2.94. Cause: a falling phase waits for AN to rise through the weak 0.3/0.5 um
-  pmos into the 16 um NMOS gate, later than AP falls. Fix: that pmos 0.6/0.5 um in both chains:
-  `signoff run signoff/tonpump_clkdrv.toml` 2.49 / 2.26 / 2.62 ns (PASS); on a scratch copy the phases bench gave
-  6.08 / 4.59 / 8.37 % and the substrate charge at fast 0.60 %.
-- Lumped flying caps give a false overlap: with 9 / 6 pF lumped on PHI1 / PHI2 the first clkdrv bench showed the
-  outputs overlapping at 10 % by 3.4 to 3.8 ns, because a lumped cap slows the falls to 6.5 to 9.4 ns, while in
-  the pump a flying cap loads its line only while a diode conducts. The drivers' own dead time is judged into the
-  bottom plates; the non-overlap with the pump as load by the phases bench.
-- Whole-macro hand-over deck (`benches/handover.sp`, four copies of clkgen, clkdrv and pump) stopped at 0.37 us
-  with 'Timestep too small' at a pumpsub pnpMPA (xbp.xsub.xq0), with gear, reltol 1e-4 and cshunt 1 fF.
-  Trap integration, cshunt 3 fF or gmin 1e-11 each let a 2 us cut finish. Fix: gmin 1e-11 (10 pA at 1 V, five
-  orders under the currents judged) in every whole-macro deck. reltol 3e-4 in place of 1e-4 in the setpoint deck
-  (typ, code 7) stopped the same way at 25.4 us: the tolerance stays.
-- Park switch drawn (`signoff run signoff/tonpump_park.toml`): DRC traps met on the way: an ntap1 inside
-  ThickGateOx needs 0.62 um of NWell and 0.27 um of ThickGateOx round its Activ (NW.e1, TGO.a; the PCell draws
-  0.24); a lone 1 x 1 Metal1-Metal3 via stack is under the Metal1 and Metal2 minimum area (M1.d, M2.d); the ptap
-  ring's pieces leave a Metal1 notch at the corners (M1.b). Each is mended in the script.
-- Power-up (R10, `make powerup`): R10's premise did not hold. The review assumed MPARK's drain junction carries
-  C dV/dt (132 uA) while VDD ramps; in simulation MPARK's channel charges VOUT: PG stays below 67 mV, VOUT lags
-  VDD by about the hv PMOS threshold (up to 660 mV at slow, 1 us ramp), and the drain PNP's collector peaks at 27
-  to 46 nA (0.013 to 0.020 pC, nearly the same for 1 and 10 us ramps: the well's own capacitance charging). The
-  guard ring is drawn anyway. A first version of the deck ran both ramps with alterparam and reset: at fast
-  ngspice ended silently in the second run; fix: one ramp a run, set by the row's `at`.
-- Divider string (R13): it read 4.82 MOhm, not 4.4: rhigh's subcircuit passes w - 0.04 um and its model narrows
-  by 0.04 um more, so 0.5 um drawn is 0.42 um simulated. Lengths from 3238 ohm/um: `benches/dac.sp` gives 4.400
-  MOhm at typ (3.511 slow, 4.805 fast), tap ratios within 0.031 %.
-- Wake-up overshoot (R12): at PD release STRTOP steps from 0 to VDD while VOUT climbs at 0.25 V/us; 150 fF on TAP
-  with the string's own capacitance left TAP - REFF 100 mV short at the first decision past the target, and VOUT
-  peaked at 1.653 V at fast, code 1.5 V (setpoint copy cut to 5 us). Attempt A1, MIM caps across the main string's
-  three sections only (C x R 0.6 us): the kick no longer matched REFF and the lag grew to 45 mV with the
-  comparator clocked. A2, the same caps on both strings with 150 fF kept: 16 / 11 mV, VOUT peak 1.5375 V (+2.5 %).
-  B0-B2, no cap on TAP and REFF, the section caps trimmed: B2 (0.5 / 1.283 / 0.316 pF on both strings) gives a
-  lag of +0.5 / -0.8 mV at fast (codes 0 / 7; `benches/daclag.sp`), VOUT peak 1.529 V (+1.9 %). Costs: 4.2 pF of
-  MIM (~2800 um2); the kick on TAP now swings 0.49 V at fast, common-mode: the trip error with mismatch off stays
-  within 0.4 mV (R4's bound 2 mV).
-- rhigh mismatch mean (R11): the kit's mismatch sections centre rhigh's draw on +1 sigma, and mm_ok = 0 does not
-  remove the offset (gauss(1,1,0) = 1): sampled trip errors average +1.4 to +1.7 mV at TAP against 0.33 mV without
-  mismatch.
-- Mismatch deck cost (part 1): the ramp cut from +-0.1 V over 50 us to -60 / +80 mV at 8 mV/us over 17.5 us
-  (the 30 samples' trips lie within -26 / +35 mV of the target): one run 39.1 s and 21,221 time points against
-  96.6 s and 60,676; seed for seed the trips agree within one decision (2.2166 / 2.2164 V, 2.2086 / 2.2092 V),
-  under 4 % of sigma.
-- Divider compensation and the middle codes: with the section caps of R12's fix and no cap on TAP or REFF, the
-  mismatch deck with mismatch off at typ tripped at +0.5 mV (TAP) at codes 0 and 7, but +26 mV at codes 1 and 2
-  and not at all within the +80 mV ramp at codes 3 to 6; the wakeup deck at code 2.0 V settled at 2.09 V. Cause:
-  the caps hold only taps 0 and 7, where the replica (tapped at tap 7) matches; a middle tap sees the kick through
-  its own resistance to them, which the replica does not follow. Attempts: 150 fF back on TAP and REFF (kept):
-  +0.48 / -1.65 / -4.94 / -5.73 / -4.67 / -2.28 / +0.57 / +0.55 mV at codes 0 to 7; 300 fF: +1.12 / -2.55 /
-  -4.66 / -5.20 / -4.67 / -3.00 / -0.34 / +0.98 mV. The first cut's uncompensated string gave +0.98 to +1.27 mV
-  at every code. With the 150 fF the wake-up at fast still peaks at 1.539 V at code 1.5 V and 2.256 V at 2.2 V
-  (setpoint deck cut to 5 and 12 us). The middle codes' error, -17 mV at the output at code 3, is on the pending
-  list against the comparator's 2 mV budget; the set point's +-4 % holds.
-- Drivers re-balanced: the AN pull-up at 0.6/0.5 um (the dead-time fix above) raised the pump's peak forward
-  bias at typ to 796 mV (row bar 800) and the substrate charge at fast to 0.83 % (`signoff sim
-  signoff/tonpump.toml pump --corner typ,slow,fast`): a faster NMOS turn-on drives the diodes harder. Fix: AN's
-  pull-up back to 0.3/0.5 um and AP's pull-down 0.3/3 um, so the dead time comes from a later PMOS turn-on
-  instead. Schematic runs: forward bias at most 743 mV, substrate at most 0.24 %, phi_overlap 4.5 / 3.5 / 5.7 %
-  (typ / slow / fast), output current unchanged (10.85 uA at slow into 2.2 V); `signoff run
-  signoff/tonpump_clkdrv.toml` (drawn): dead time 2.61 / 2.33 / 2.78 ns, PASS. Tried on the way: AP's pull-down
-  at 1 um (dead time 1.69 ns at slow) and 2 um (2.03 ns).
-- Setpoint run length (CI time): the runs held 13 to 52 regulation cycles after READY where the measure needs
-  10; about 90 % of the time is the devices' evaluation, ~300 time points a 100 ns cycle when idle and ~610 a
-  pump cycle. Fix: each run READY plus 13 of its corner's and code's longest cycles (24 to 43 us, by corner
-  through the supply and by code); against the full windows vavg moved by at most 0.1 mV, ripple 0.34 mV, idd
-  0.06 uA, efficiency 0.08 points. The setpoint bench went from ~193 to ~87 CPU-minutes. Looser solver settings
-  were tried and dropped: ngspice sets trtol to 1 for XSPICE (d_cosim) and `set xtrtol=7` halved the time points,
-  but four of six runs stopped with 'Timestep too small' at the comparator clock's edge; reltol 3e-4 stopped too.
-- Setpoint at slow, code 2.2 V, 2 uA (row vout_2v2_2ua) stopped with 'Timestep too small' at 4.17 us, during
-  wake-up, naming pumpsub's pnpMPA xq0, 24.5 ns after a CLK rise as the comparator clock rises; more Newton
-  iterations and the Sparse solver stopped there too. A 6 us cut at that point: a 2 ns step bound, a 1 ns one,
-  cshunt 3 fF and reltol 5e-5 each ran through, the 2 ns bound for 8 % more time a microsecond. Fix: the 2 ns bound
-  (as the mismatch deck) in the setpoint and wakeup decks. The first cut's 80 us setpoint deck on the core of the
-  time also stopped at typ, code 1.5 V, at 37.07 us, at the same pnpMPA.
-- Hand-over deck (R8): on the tree before the 150 fF went back on TAP and REFF, the planted copy (0.5 fF from
-  each PHI line to TAP, 1 ohm of ground shared by clkdrv and the comparator) on the delayed CKC tripped 2.7 to
-  4.2 mV early at TAP (`make handover`). Cause: TAP and REFF had only the section caps, and the comparator's own
-  kick as CKC rises moved TAP - REFF by +8.3 mV. With the 150 fF the same copy gives +0.17 mV at slow (+8.3 mV
-  became +1.7 mV); coupling alone +0.17 mV, shared ground alone +0.82 mV. The deck also stopped with 'Timestep
-  too small' in a pumpsub pnpMPA (0.57 us at slow, 9.37 us at typ); a 1 ns step bound ended both.
-- With the 2 ns bound, CI's setpoint runs at typ and slow, code 1.5 V, stopped with 'Timestep too small' at a
-  pumpsub pnpMPA at 8.07 and 6.67 us, during wake-up (clean-clone `.ci/run` of 44a05d6); the other six ran
-  through. Cut to 10 us, both ran through with reltol 5e-5 (vout_at_ready 1.5076 / 1.5096 V) and with cshunt
-  3 fF (1.5068 / 1.5047 V). Fix: reltol 5e-5 in the setpoint deck (a tighter tolerance, no added capacitance),
-  about a quarter more time a microsecond.
-- Sequencer's cocotb bench on a gate netlist: Icarus stops on the kit's sg13g2_stdcell.v with "sorry: ifnone
-  with an edge-sensitive path is not supported" (68 such specify paths), and the flops need the kit's
-  sg13g2_udp.v beside it. Cause: a limit of Icarus, not of the netlist. Fix: `tonpump/seqbench.py` compiles a
-  copy of the cell models without the ifnone paths (every delay in them is 0, so no timing is lost) together
-  with sg13g2_udp.v.
-- Model bench, pump deck (`benches/model_pump.sp`): with `uic` the run stopped with 'Timestep too small' at its
-  first point (a pnpMPA of pumpsub at 2.3 V). Fix: no `uic`; the stage nodes' `.ic` held through the operating
-  point, and cshunt 1 fF as in the whole-macro decks.
-- Model bench, trip deck (`benches/model_trip.sp`): read on a rising ramp, the decision level came out 2 to 3 mV
-  higher at 2 mV a decision than at 1 mV, from the divider's lag. The regulating loop decides while the output
-  droops, so the deck now ramps down at each code's droop rate. At fast, codes 2 to 4 decided 25 to 30 mV below
-  their centres and a 3.2 us ramp missed code 3: the span is set from the droop rate (50 mV at the slowest), with
-  one wider rerun when a code makes no decision.
-- Model, wake-up: the first model gave 4.80 / 3.40 us (typ / fast) against the transistors' 5.91 / 5.21 us. Cause:
-  the middle taps lag a climbing output (22.8 mV at 0.2 V/us, typ, dac block run), so the loop overshoots its
-  trip on the way up. Fix: a first-order lag, its time constant from a dac block run, in the wake-up integration:
-  6.20 / 7.70 / 5.50 us (typ / slow / fast).
-- Model bench, whole-macro deck (`benches/model_macro.sp`): with PD falling at 0.501 us it stopped with 'Timestep
-  too small' at 18.87 us (typ); with PD at 1.001 us, as the wakeup deck, it ran through, but the copy with the
-  dac_bottom_segment fault stopped at 19.87 us. Fix: reltol 5e-5, as the setpoint deck.
-- ngspice does not expand `$ROOT` inside a file that a deck includes, so ip/tonpump.spice's d_cosim path broke in
-  the model bench's own decks. Fix: the bench writes the top's text into its deck, as signoff does for its benches.
-- Comparator clock in the trip decks: the mismatch and model trip decks clock the comparator with an ideal 1 ns
-  pulse. With each comparator on a clkgen of its own (its delayed, slower CKC edge), codes 1 to 5 decided 7 to 14
-  mV higher at the output at typ, and codes 0 and 7 within 1.4 mV; in the whole macro at code 5 the decision level
-  reads about -1.0 mV at TAP, against -2.28 mV in the mismatch deck. Not taken into the row's deck: eight clkgens
-  took 334 s of CPU against 75 s, and one clkgen's CKC copied to the eight by an ideal source kicked the taps far
-  off. So trip_codes keeps its three recorded attempts; this is the model's -8 mV against the transistors.
-- Stock flow, cells for the decks: `tonpump/v2spice.py` stopped on "clkload0: pin X is not connected". Cause: CTS
-  adds a buf_1 dummy load with no output net. Fix: the Makefile's OpenROAD step gives each open output a net of
-  its own before writing the netlist.
-- Stock flow, power-down current: with the flow's first netlist (16 port buffers, a buf_4 clock tree, 11 cloned
-  clock inverters; 730 transistors against the synthesis's 618) idd_pd rose from 0.527 to 0.734 uA at fast, the
-  cells drawing 0.609 uA, and the setpoint run with the cells took about 25 % more CPU (rusage over 0 to 10 us:
-  8 % more time points from the tree's edges, 16 % more load a point). Fix: no port buffers (the ports are short
-  nets inside the macro) and buf_2 for the tree (flow/config.mk).
-- Stock flow, DRC: the kit's full deck gives 9 violations on the sequencer's GDS, all density rules (M1.j to
-  M5.j, AFil.g, GFil.g, TM1.c, TM2.c): a 160 um block at 8.6 % utilisation with no fill, its size set by the
-  platform's TopMetal2 straps. ORFS's USE_FILL cleared TM1.c and TM2.c only, and the kit's filler.py run on the
-  GDS left all nine. sequencer_drc counts the deck without density (`--no_density`); the nine stay on
-  signoff/pending until the block is filled in the macro's own layout.
-- seqflow could not find cocotb: the script ran the bench through $PYTHON_EXE, a Python without it. Fix: the
-  cocotb bench and the parsing use python3; only the DRC deck uses $PYTHON_EXE.
+## Pump and its substrate PNPs
+
+**Substrate loss in the pump diodes (R3, R9).** With the first cut's 3 um diodes the pump bench, clocked without a
+break with VOUT held, lost 8.2 to 11.1 % of the delivered charge to the pnpMPA collectors at fast and 0.8 to 4.7 %
+at typ (1.1 to 2.4 V), against the 2 % budget, with up to 0.93 V of source-well forward bias. The drivers' edges
+of about 1 ns push the driver's whole current through each diode at the start of a transfer, and the diode's
+p+/n-well junction, which is the emitter of its vertical PNP, then conducts. We widened the diodes to 12 um (one
+finger, 0.15 um long) and took pumpsub's emitter areas from their drawn sources (12 um x 0.34 um), keeping the
+drivers strong because weaker edges cost output current that the slow 2 uA row needs. The pump bench at fast then
+gave 0.18 / 0.17 % clocked without a break and 0.076 / 0.042 % one cycle in ten (1.5 / 2.2 V), with a peak forward
+bias of 720 mV, and pumpsub is in every whole-macro deck, so the rows count what is left.
+
+## Clock generator and drivers
+
+**Overlap of PHI1 and PHI2 at the pump (R9).** The phases never overlapped at clkgen's outputs, but with the
+first-cut drivers the phases bench (`benches/phases.sp`, clkgen, clkdrv and the pump together) gave a largest
+min(PHI1, PHI2) of 39.7 / 33.0 / 51.7 % of VDD (typ / slow / fast) against 10 %. The phase held low was lifted by
+the other phase's transfer current through its last NMOS, and clkgen left only 0.6 to 1.3 ns of dead time for the
+drivers to turn off in. We made the last NMOS four times wider (16 um), split the last stages' gates, so that each
+device is driven by a pre-driver of its own that turns it off fast and on slowly, and lengthened the enable PMOS
+of clkgen's NOR gates from 2 to 8 um, which raises the dead time to 2.4 to 4.4 ns. The phases bench then gave 6.1
+/ 4.6 / 8.4 % with the output current unchanged (34.3 uA at fast and 10.9 uA at slow into 2.2 V). The wider NMOS
+alone is not the way, since its faster fall raised the substrate charge at fast to 1.94 %, and the split gates
+without the longer dead time overlapped in time (21 to 32 %), also with each phase fed back into the other chain.
+
+**Drivers' dead time against the diodes' forward bias.** With the split gates, `benches/clkdrv.sp` (ideal phases
+2.2 ns apart into the bottom plates, drawn and extracted) gave 2.01 / 1.53 / 2.27 ns of dead time at
+typ / slow / fast against the 2.0 ns row, because a falling phase waited for AN to rise through its weak
+0.3/0.5 um pull-up into the 16 um NMOS gate. Widening that pull-up to 0.6 um met the row but turned the NMOS on
+faster and drove the diodes harder (796 mV of forward bias at typ against the 800 mV bar, 0.83 % of substrate
+charge at fast). We keep AN's pull-up at 0.3/0.5 um and take the dead time from a later PMOS turn-on instead, with
+AP's pull-down 0.3/3 um. The drawn drivers give 2.61 / 2.33 / 2.78 ns (`signoff run signoff/tonpump_clkdrv.toml`,
+PASS), and the schematics give at most 743 mV of forward bias, at most 0.24 % of substrate charge and a phase
+overlap of 4.5 / 3.5 / 5.7 %, with 10.85 uA at slow into 2.2 V as before. AP's pull-down 1 or 2 um long is not
+enough (1.69 and 2.03 ns at slow).
+
+**Lumped flying caps in the driver bench.** With 9 and 6 pF lumped on PHI1 and PHI2 the first clkdrv bench showed
+the outputs overlapping at 10 % of VDD for 3.4 to 3.8 ns. A lumped cap slows the falls to 6.5 to 9.4 ns, while in
+the pump a flying cap loads its line only while a diode conducts. So we judge the drivers' own dead time into the
+bottom plates, and the non-overlap with the pump as load on the phases bench.
+
+**Comparator clock on the drivers' edges (R8).** CKC rising was the edge at which the drivers switch mA into the
+flying caps, so the comparator regenerated while coupling and a shared ground moved its inputs. We delay CKC's
+rising edge by an rhigh RC (0.5 um x 494 um, its own distributed capacitance being the C) into a footed dynamic
+stage that is precharged, and the RC reset, while the gated clock is low. The clkgen bench gives CKC rising 19.9 /
+23.8 / 13.8 ns after CLK (typ / slow / fast) and falling 0.5 to 1.2 ns after it. A plain inverter behind the RC
+drew 1.6 uA at typ and 3.3 uA at fast of crowbar current through its slow input, and without the reset the RC did
+not discharge within the 50 ns low half at typ and fast, so the delay collapsed.
+
+**Supply current of clkgen over its share.** The plan gives clkgen 0.5 uA. The first cut drew 0.58 uA at typ with
+the clkgen bench's 30 fF of loads (0.22 uA without them), and the delayed comparator clock adds the RC's charge
+(C VDD f, about 0.5 uA), so clkgen draws 1.36 uA enabled at typ (1.10 at slow, 2.29 at fast). This is not fixed.
+The supply-current row (25 uA) and the efficiency stretch keep their margin, so only the budget's split is broken.
+
+## Divider (dac)
+
+**String resistance (R13).** The string read 4.82 MOhm instead of 4.4. The kit's rhigh subcircuit passes
+w - 0.04 um to a model that narrows by 0.04 um more, so 0.5 um drawn simulates 0.42 um wide. The segment lengths
+now come from 3238 ohm/um, and `benches/dac.sp` gives 4.400 MOhm at typ (3.511 at slow, 4.805 at fast) with the
+tap ratios within 0.031 %.
+
+**Comparator kickback through the divider (R4).** With REFF fed through a single 0.95 MOhm rhigh and one on gate,
+the mismatch deck with mismatch off tripped 4.6 to 6.2 mV high at TAP (+14 to +23 mV at the output) at every
+corner at codes 0 and 7, against the 2 mV budget, although the kick was mostly common-mode (70 to 88 mV on each
+input, about 16 mV differential). An AC run of the dac alone showed that the string's distributed parasitics make
+TAP a lossy source (0.5 MOhm in parallel with 208 fF at 10 MHz) where the lumped replica was not (1.0 MOhm with
+179 fF), and the comparator alone with equal ideal networks on both inputs gave 0.16 to 0.24 mV. The fix is a
+replica string with both ends on VREF, so that it carries no current, and the mux's gates on REFF, at a cost of
+about 1490 um more of 0.5 um rhigh. On copies it gave 0.24 to 0.60 mV at every corner and both codes, where seven
+off gates on the lumped REFF gave 5.0 to 5.2 mV and a larger REFF cap made it worse (6.0 to 6.2 mV).
+
+**Wake-up overshoot (R12).** At fast, code 1.5 V, the setpoint deck's wake-up peaked at 1.640 V (+9.3 %, where the
+bound is +5 %), the pump running about five cycles past the set point. While the output climbed at 0.25 V/us, TAP
+lagged it by about 0.5 us, several times the tap's lumped 1 MOhm and 150 fF, so the string's distributed
+capacitance set the overshoot. We compensate both strings with MIM caps across their three sections (0.5, 1.283
+and 0.316 pF, C x R of 0.60 to 0.83 us, 4.2 pF and about 2800 um2 in all), and `benches/daclag.sp` gives a lag of
++0.5 / -0.8 mV at fast (codes 0 / 7). With the 150 fF on TAP and REFF of the next note, the wake-up at fast peaks
+at 1.539 V at code 1.5 V and 2.256 V at 2.2 V (setpoint deck cut to 5 and 12 us). Caps across the main string
+alone are not the way, since its kick then no longer matched REFF and the lag grew to 45 mV.
+
+**Trip error at the middle codes (R14).** With the section caps and nothing on TAP or REFF, the mismatch deck with
+mismatch off at typ tripped within 0.5 mV at codes 0 and 7 but 26 mV late at codes 1 and 2, and not at all within
+the ramp at codes 3 to 6, and the wakeup deck at code 2.0 V settled at 2.09 V. 150 fF back on TAP and REFF left
+-1.6 to -5.7 mV at codes 1 to 5 (-5.73 mV at code 3, -17 mV at the output), and 300 fF did no better. The cause
+was the replica, which was tapped at tap 7 only. A middle tap's source is its own resistance to the cap-held taps
+0 and 7, while REFF's was always tap 7's, so the kick was not common-mode there. The fix is the replica's own
+one-hot mux on the same SEL lines, with the main string and the replica as one string subcircuit instanced twice,
+so that REFF's source is TAP's at every code and the two can't drift apart (on a copy, code 3 went from -5.73 to
++0.93 mV).
+
+**Offset of rhigh's mismatch (R11).** Sampled trip errors averaged +1.4 to +1.7 mV at TAP, against 0.33 mV without
+mismatch. The kit's mismatch sections centre rhigh's draw on +1 sigma, and mm_ok = 0 does not remove that offset,
+since gauss(1,1,0) is 1. We use the kit's statistics as they are, so the sampled rows carry it.
+
+## Comparator and its trip decks
+
+**Offset over its budget.** The comparator bench gives 4.35 mV sigma of offset at typ (30 samples) against the
+block's 4 mV budget, with the input pair and the regenerative NMOS contributing most (2.70 and 2.22 mV). Longer
+devices would bring it to 2.81 mV, and that change has not been made.
+
+**Decision level in the trip decks (R15).** The mismatch deck and the model's trip deck clocked the comparator
+with an ideal pulse at CLK rising, and their trips did not match the macro's (at code 5 the whole macro decided
+about -1.0 mV from the set point at TAP, the mismatch deck -2.28 mV). We first blamed the ideal edge's shape, but
+the differential kick is about 46 mV whatever the edge. What matters is the delay after the reset kick, which sets
+how much of the kick is left at the decision (at code 3, typ, -5.73 mV at CLK rising, -3.33 mV 9 ns later and
+-1.20 mV 20 ns later, which is what a real clkgen gave), and the model's -8 mV against the transistors came from
+the same deck. Both decks now clock the comparator from the macro's own clkgen CKC, with clkgen's ABOVE input held
+so that its pump phases stay quiet, since a clkgen pumping beside each comparator cost 334 s of CPU against 75 s
+and one CKC copied to eight comparators by an ideal source kicked the taps far off.
+
+**Mismatch deck run time.** A run ramped VOUT by +-0.1 V over 50 us and cost 96.6 s and 60,676 time points, far
+more ramp than the trips need (30 samples lie within -26 / +35 mV of the target). The ramp now runs from -60 to
++80 mV at 8 mV/us over 17.5 us, and one run takes 39.1 s and 21,221 time points. Seed for seed the trips agree
+within one decision (2.2166 / 2.2164 V, 2.2086 / 2.2092 V), under 4 % of sigma.
+
+**Coupling from the drivers at the decision (R8).** On the planted copy of the hand-over deck
+(`benches/handover.sp`, with 0.5 fF from each PHI line to TAP and 1 ohm of ground shared by clkdrv and the
+comparator) the delayed CKC still tripped 2.7 to 4.2 mV early at TAP (`make handover`). With only the section caps
+on TAP and REFF, the comparator's own kick as CKC rises moved TAP - REFF by +8.3 mV. With 150 fF on TAP and REFF
+the same copy gives +0.17 mV at slow (the +8.3 mV became +1.7 mV), with +0.17 mV from the coupling alone and
++0.82 mV from the shared ground alone.
+
+## Park switch
+
+**DRC traps in the park switch's layout.** `signoff run signoff/tonpump_park.toml` found three. An ntap1 inside
+ThickGateOx needs 0.62 um of NWell and 0.27 um of ThickGateOx round its Activ, where the PCell draws 0.24 um
+(NW.e1, TGO.a). A lone 1 x 1 Metal1 to Metal3 via stack is under the Metal1 and Metal2 minimum area (M1.d, M2.d),
+and the ptap ring's pieces leave a Metal1 notch at the corners (M1.b). The layout script mends each.
+
+**Power-up with PD high (R10).** The review expected MPARK's drain junction to carry C dV/dt (132 uA) while VDD
+ramps, but in `make powerup` MPARK's channel charges VOUT. PG stays below 67 mV, VOUT lags VDD by about the hv
+PMOS threshold (up to 660 mV at slow with a 1 us ramp), and the drain PNP's collector peaks at 27 to 46 nA (0.013
+to 0.020 pC, nearly the same for 1 and 10 us ramps, which is the well's own capacitance charging). The premise did
+not hold, and we drew the guard ring round the park well anyway.
+
+## Sequencer, its flow and bench
+
+**READY with VREF missing (R17).** With VREF at 0 V every counted decision is ABOVE = 1, so READY rose 32 cycles
+after the first counted decision with VOUT still at VDD (the cocotb case `missing_reference` fails on the old
+RTL). READY counted from the first counted ABOVE, and nothing showed that the output had ever been below its set
+point. The decision counter's spare state now marks a counted decision below, and READY counts from the first
+ABOVE after it, with no flop added. VOUT starts at VDD, below every set point, so a normal wake-up is unchanged
+(cocotb case `above_after_below`).
+
+**Clock-gate enable untimed (R23).** OpenSTA reported the path from `stopped` to the root nand3's pin as
+unconstrained, also with `set_clock_gating_check` in the constraints, because it infers no gating check on that
+gate. The SDC bounds the path explicitly, with a max delay of half a cycle and a min delay of 0, and seqflow
+prints its slack (0.26 ns worst, fast, min). The kit's sg13g2_lgcp_1 stays unused, since it is dont_use and its
+clock pin would add power-down current.
+
+**Cells' power-down leakage over their share.** With the clock gated and PD high, the sequencer's cells draw
+0.404 uA at fast (ff, 85 C, 1.32 V) against the design review's 0.1 uA share, while the rest of the macro draws
+0.076 uA there (clkdrv 0.038, comparator 0.010, clkgen 0.013, dac 0.006, pump 0.005 and park 0.004 uA). The row
+(1 uA) is met, so only the budget's split is broken, and this is not fixed.
+
+**The flow's first netlist.** The stock flow's first netlist (16 port buffers, a buf_4 clock tree and 11 cloned
+clock inverters, 730 transistors against the synthesis's 618) raised idd_pd at fast from 0.527 to 0.734 uA, the
+cells drawing 0.609 uA. The setpoint run with the cells also took about 25 % more CPU, from 8 % more time points
+at the tree's edges and 16 % more load a point. The ports are short nets inside the macro, so the flow inserts no
+port buffers and builds the tree from buf_2 (flow/config.mk).
+
+**Open outputs in the flow's netlist.** `tonpump/v2spice.py` stopped on "clkload0: pin X is not connected",
+because CTS adds a buf_1 dummy load with no output net. The Makefile's OpenROAD step gives each open output a net
+of its own before writing the netlist.
+
+**Density rules on the sequencer's GDS.** The kit's full DRC deck gives 9 violations on the sequencer's block, all
+density rules (M1.j to M5.j, AFil.g, GFil.g, TM1.c, TM2.c), since it is a 160 um block at 8.6 % utilisation with
+no fill, its size set by the platform's TopMetal2 straps. ORFS's USE_FILL cleared TM1.c and TM2.c only, and the
+kit's filler.py left all nine. The sequencer_drc row runs the deck without density (`--no_density`), and the nine
+stay on `signoff/pending` until the macro's own layout fills the block.
+
+**The cocotb bench on a gate netlist.** Icarus stops on the kit's sg13g2_stdcell.v with "sorry: ifnone with an
+edge-sensitive path is not supported" (68 such specify paths), and the flops need the kit's sg13g2_udp.v beside
+it. This is a limit of Icarus, not of the netlist. `tonpump/seqbench.py` compiles a copy of the cell models
+without the ifnone paths, together with sg13g2_udp.v, and no timing is lost since every delay in them is 0.
+
+**Python for seqflow's bench.** The seqflow script ran the cocotb bench through $PYTHON_EXE, a Python without
+cocotb. The cocotb bench and the parsing now use python3, and only the DRC deck uses $PYTHON_EXE.
+
+## Model and its bench
+
+**Wake-up time in the model.** The first model gave 4.80 / 3.40 us (typ / fast) against the transistors' 5.91 /
+5.21 us. The middle taps lag a climbing output (22.8 mV at 0.2 V/us, typ, in a dac block run), so the loop passes
+its trip on the way up. The wake-up integration now has a first-order lag whose time constant comes from a dac
+block run, which gives 6.20 / 7.70 / 5.50 us (typ / slow / fast).
+
+**Ramp direction in the model's trip deck.** Read on a rising ramp in `benches/model_trip.sp`, the decision level
+came out 2 to 3 mV higher at 2 mV a decision than at 1 mV, from the divider's lag. The regulating loop decides
+while the output droops, so the deck ramps down at each code's droop rate. At fast, codes 2 to 4 then decided 25
+to 30 mV below their centres and a 3.2 us ramp missed code 3, so the span is set from the droop rate (50 mV at the
+slowest), with one wider rerun when a code makes no decision.
+
+**Operating point of the model's pump deck.** With `uic`, `benches/model_pump.sp` stopped with 'Timestep too
+small' at its first point, in a pnpMPA of pumpsub at 2.3 V. The deck runs without `uic`, holding the stage nodes'
+`.ic` through the operating point, with cshunt 1 fF as in the whole-macro decks.
+
+**Time step in the model's whole-macro deck.** `benches/model_macro.sp` with PD falling at 0.501 us stopped with
+'Timestep too small' at 18.87 us (typ). With PD at 1.001 us, as in the wakeup deck, it ran through, but the copy
+with the dac_bottom_segment fault stopped at 19.87 us. The deck runs at reltol 5e-5, as the setpoint deck does.
+
+**$ROOT in included files.** The simulator, ngspice, does not expand `$ROOT` inside a file that a deck includes,
+so the d_cosim path in ip/tonpump.spice broke in the model bench's own decks. The bench writes the top's text into
+its deck, as signoff does for its benches.
+
+## Whole-macro decks and simulator settings
+
+**Nodes without capacitance.** The first whole-macro wakeup deck at typ regulated but stopped with 'Timestep too
+small' at a CLK falling edge (23.4 us), and runs without pumpsub ended, which pointed at the kit's pnpMPA. Nodes
+with no capacitance of their own, inside pnpMPA (its model has no transit time, so no diffusion charge) and at the
+d_cosim bridges, meet the pump's edges. Every whole-macro deck has cshunt = 1 fF from each node to ground, the
+least wiring capacitance a drawn node has, beside abstol 100 pA and vntol 10 uV, which alone were not enough. With
+cshunt the wakeup deck at typ ends (t_wake 9.40 us) where it stopped at 14.2 us without, and the setpoint deck
+without the cells ends (vavg 2.0286 V). Trap integration, maxord 2, a 2 ns step limit, rshunt, 1 ns bridge delays,
+gmin 1e-10, itl4 100 and a 100 ohm emitter resistor each still stopped between 12 and 40 us.
+
+**gmin for the hand-over deck.** `benches/handover.sp` (four copies of clkgen, clkdrv and the pump) stopped at
+0.37 us with 'Timestep too small' at a pumpsub pnpMPA, with gear, reltol 1e-4 and cshunt 1 fF. Trap integration,
+cshunt 3 fF or gmin 1e-11 each let a 2 us cut finish, and every whole-macro deck now has gmin 1e-11 (10 pA at 1 V,
+five orders under the currents judged). The deck later stopped again at a pnpMPA (0.57 us at slow, 9.37 us at
+typ), and a 1 ns step bound ends both.
+
+**Step bound in the setpoint and wakeup decks.** The setpoint run at slow, code 2.2 V, 2 uA stopped with 'Timestep
+too small' at 4.17 us at pumpsub's pnpMPA, 24.5 ns after a CLK rise as the comparator clock rose, and a longer run
+at typ, code 1.5 V, stopped at the same device at 37.07 us. More Newton iterations and the Sparse solver stopped
+there too. On a 6 us cut a 2 ns step bound, a 1 ns one, cshunt 3 fF and reltol 5e-5 each ran through, and we took
+the 2 ns bound (8 % more time a microsecond, no added capacitance) in both decks.
+
+**reltol in the setpoint deck.** With the 2 ns bound, the setpoint runs at typ and slow, code 1.5 V, stopped at a
+pumpsub pnpMPA during wake-up (8.07 and 6.67 us). Cut to 10 us, both ran through with reltol 5e-5 (vout_at_ready
+1.5076 / 1.5096 V) and with cshunt 3 fF (1.5068 / 1.5047 V). The deck runs at reltol 5e-5, a tighter tolerance
+with no added capacitance, for about a quarter more time a microsecond.
+
+**Time steps in the mismatch deck.** Seeded samples at typ stopped with 'Timestep too small' on a comparator clock
+edge, one at the dac's tap 7 and two (seeds 13 and 16) at STRTOP or the shifter's PG. For the first, rshunt 1e12
+or cshunt 1 fF each let it finish, and the deck has both, as the whole-macro decks do. For the other two, abstol
+100 pA and gmin 1e-13 still stopped, while trap integration, a 2 ns step bound or cshunt 3 or 10 fF each let both
+finish with trips within 3 mV of each other at the output, and we took the 2 ns bound.
+
+**Whole-macro run cost.** With XSPICE devices (d_cosim) present ngspice sets trtol to 1, and the macro takes about
+40 time points a CLK cycle when idle and 80 a pump cycle, at about 5 ms each, nearly all of it device evaluation.
+The sequencer's ~670 cell transistors cost about 22 ms a point, so in the macro run they made the code 2.0 V
+setpoint run about five times longer. The cells now run alone in a second circuit of the setpoint deck, on the
+macro's CLK, PD, CODE and ABOVE, to 2 us after their own READY, since they change nothing the loop sees. Looser
+solver settings are not the way. `set xtrtol=7` halved the time points, but four of six runs stopped with
+'Timestep too small' at the comparator clock's edge, and reltol 3e-4 stopped too (setpoint, typ, code 7, at
+25.4 us).
+
+**Setpoint run length.** At fast, code 1.5 V, a 60 us run held fewer whole regulation cycles after READY than the
+measure needs, while other runs held up to 52, and the run at slow, code 2.2 V, 2 uA, with the cells, had not
+finished within the bench's 60 minutes (its limit is now 120). READY and the length of a regulation cycle both
+vary with corner and code, so one fixed length fits no run. Each run now lasts until READY plus 8 of its corner's
+and code's longest cycles (the measure's 6, one before the first starts and one spare).
+
+**Two ramps in one power-up run.** The first power-up deck ran both VDD ramps in one ngspice session with
+alterparam and reset, and at fast ngspice ended silently in the second run. Each run now makes one ramp, set by
+its row's `at`.
+
+## Measurements
+
+**Sign and names of the pump bench's figures.** `iout` printed negative, since ngspice's i(V) is positive into the
+held source, and figure names built from a value with a dot were cut by signoff at the dot. The sign is corrected
+and the tags are in tenths of a volt (iout_15 at 1.5 V).
+
+**Names of the per-block current probes.** The setpoint and powerdown decks saved their per-block probes as
+i(xdut.vi_clkgen) and so on, which ngspice does not know, since it names a flattened source v.xdut.vi_clkgen. The
+setpoint runs ended in an ngspice error, and the power-down split by block was never printed. The decks use
+i(v.xdut.vi_*), and the powerdown deck prints each block's mean current from 2 to 4 us (i_*_pd_ua). The measure
+code then could not find `ivdd`, because ngspice writes a vector made by `let ivdd = -i(vdd)` as i(ivdd) and node
+vectors as v(vout), so the raw reader accepts NAME, v(NAME) and i(NAME).
+
+**Settling test on a two-pattern loop.** At fast, code 1.5 V, the measure refused a setpoint run because the
+window's halves differed by 2.03 mV. Read cycle by cycle, the loop had settled into bursts of two pump cycles
+lasting 5.0 us (cycle means 1.5220 to 1.5232 V), with two single-pump cycles of 2.6 us (1.509 V) that both fell in
+the second half. Each half is now the median of its cycle means, which a drift still moves (the pytest drift case
+still fails), and a pytest case holds this two-pattern loop. The set point itself, vavg, the time-mean of whole
+cycles, is unchanged (1.52176 V there).
+
+**Supply voltage in the mismatch deck.** A first version of the deck failed every measure, since v(vdd), which the
+thresholds use, was not saved, and the run printed no vtrip. The deck saves it.
