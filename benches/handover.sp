@@ -12,7 +12,9 @@ tonpump handover: the comparator's trip with the pump's drivers switching (desig
 .param tr=15u
 
 Vdd vdd 0 {vdd}
-Vref vref 0 0.6
+* VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
+Vref vrefs 0 0.6
+Rref vrefs vref 10k
 Vclki clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Xbclk clk clki vdd 0 sg13g2_buf_2
 Vrun run 0 {vdd}

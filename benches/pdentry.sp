@@ -25,7 +25,9 @@ tonpump pdentry: PD rising while the whole macro regulates at code 2.2 V, at a c
 Vdd vdd 0 {vdd}
 * 10 MHz, 50 %, 1 ns edges: rising (50 %) at 50.5 + 100 k ns, falling at 100.5 + 100 k ns
 Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Vref vref 0 0.6
+* VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
+Vref vrefs 0 0.6
+Rref vrefs vref 10k
 Vcode2 code2 0 {vdd*floor(code/4)}
 Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}

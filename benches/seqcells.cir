@@ -31,6 +31,7 @@ Xseqcells clk pd above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel
 + c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
 Vi_seq vdd vdd_seq 0
 
-* a looser tolerance than the macro's: the figure is a mean over a microsecond of leakage
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 cshunt=1e-15
+* looser than the macro's: the figure is a mean over a microsecond of leakage. Gear at 1e-3 stopped with
+* 'Timestep too small' at the CLK buffer's inner node
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 .end

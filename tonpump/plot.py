@@ -153,27 +153,45 @@ def plot_wakeup(spec_dir: str, vdd: dict[str, float], png: str, source: str) -> 
     _finish(fig, ax, png, source)
 
 
-def plot_ripple(spec_dir: str, vdd: dict[str, float], png: str, source: str) -> None:
-    """The loop's limit cycle: VOUT about its mean over 3 us of the set-point window, codes 0 and 7, typ."""
-    fig, ax = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+def _window(raw, vdd: float, what: str):
+    t = raw.time
+    period = clock_period(t, raw["clk"], vdd)
+    starts = regulation_cycles(crossings(t, raw["phi1"], vdd / 2), period)
+    ready = crossings(t, raw["ready"], vdd / 2)
+    if len(ready) == 0:
+        raise MeasureError(f"{what}: READY never rose")
+    return whole_cycles(starts, float(ready[0]), float(t[-1]))
+
+
+def plot_ripple(rows, spec_dir: str, vdd: dict[str, float], png: str, source: str) -> None:
+    """The loop's limit cycle at fast, the worst corner (codes 0 and 7), and the ripple at every corner against
+    its limit."""
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(7.6, 3.4), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
     for code, style in ((0, "-"), (7, "--")):
-        raw = read_raw(_one(spec_dir, f"setpoint/typ_code_{code}/setpoint.raw"))
+        raw = read_raw(_one(spec_dir, f"setpoint/fast_code_{code}/setpoint.raw"))
         t, vout = raw.time, raw["vout"]
-        period = clock_period(t, raw["clk"], vdd["typ"])
-        starts = regulation_cycles(crossings(t, raw["phi1"], vdd["typ"] / 2), period)
-        ready = crossings(t, raw["ready"], vdd["typ"] / 2)
-        if len(ready) == 0:
-            raise MeasureError(f"setpoint typ code {code}: READY never rose")
-        window = whole_cycles(starts, float(ready[0]), float(t[-1]))
-        keep = (t >= window.t0) & (t <= window.t0 + 3e-6)
+        window = _window(raw, vdd["fast"], f"setpoint fast code {code}")
+        keep = (t >= window.t0) & (t <= window.t0 + 6e-6)
         mean = float(np.mean(vout[(t >= window.t0) & (t <= window.t1)]))
         ax.plot((t[keep] - window.t0) * 1e6, (vout[keep] - mean) * 1e3, style, lw=0.8,
                 label=f"code {code} ({1.5 + 0.1 * code:.1f} V)")
     ax.set_xlabel("time from a regulation cycle's start (us)")
     ax.set_ylabel("VOUT - its mean (mV)")
-    ax.set_title("Limit cycle (ripple) at typ, 1 uA: bursts of pump cycles, then droop", fontsize=9)
+    ax.set_title("Limit cycle at fast, 1 uA", fontsize=9)
     ax.legend(fontsize=7)
-    _finish(fig, ax, png, source)
+    ax.grid(True, lw=0.3)
+    width = 0.35
+    for k, code in enumerate((0, 7)):
+        values = [value(rows, "ripple", f"{corner} code={code}") for corner in CORNERS]
+        bx.bar(np.arange(3) + (k - 0.5) * width, values, width, label=f"code {code}",
+               color=("tab:blue", "tab:cyan")[k])
+    bx.axhline(100, color="k", lw=1, label="limit 100 mV")
+    bx.axhline(50, color="k", lw=0.8, ls=":", label="stretch 50 mV")
+    bx.set_xticks(np.arange(3), CORNERS)
+    bx.set_ylabel("ripple, peak to peak (mV)")
+    bx.set_title("Ripple by corner", fontsize=9)
+    bx.legend(fontsize=6)
+    _finish(fig, bx, png, source)
 
 
 def plot_mismatch(rows, spec_dir: str, png: str, source: str) -> None:
@@ -204,24 +222,47 @@ def plot_mismatch(rows, spec_dir: str, png: str, source: str) -> None:
     _finish(fig, ax, png, source)
 
 
-def plot_idd(spec_dir: str, png: str, source: str) -> None:
-    """Supply current by block, typ, code 2.0 V, regulating."""
+def plot_idd(rows, spec_dir: str, png: str, source: str) -> None:
+    """Supply current by block at typ, code 2.0 V (the row's point), and the macro's supply current at every
+    corner and code run, against the 25 uA limit."""
     figures = run_figures(_one(spec_dir, "setpoint/typ_code_5/run.log"))
-    blocks = ["clkdrv", "pump", "clkgen", "comp", "seq", "dac", "park"]
+    blocks = ["clkdrv", "pump", "clkgen", "comp", "dac", "park"]
     missing = [b for b in blocks if f"i_{b}_ua" not in figures]
     if missing:
         raise MeasureError(f"setpoint typ code 5: no current for {', '.join(missing)}")
     values = [figures[f"i_{b}_ua"] for b in blocks]
-    labels = [b if b != "seq" else "sequencer cells" for b in blocks]
-    fig, ax = plt.subplots(figsize=(6.0, 3.0), dpi=100)
+    cells = _figure(spec_dir, "setpoint/typ_code_5/run.log", "idd_cells")
+    values.append(cells)
+    labels = blocks + ["sequencer cells"]
+    total = value(rows, "idd", "typ code=5")
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(7.6, 3.2), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
     bars = ax.barh(labels[::-1], values[::-1], color="tab:blue")
     for bar, v in zip(bars, values[::-1]):
         ax.text(bar.get_width() + 0.05, bar.get_y() + bar.get_height() / 2, f"{v:.3g} uA", va="center",
                 fontsize=7)
-    ax.set_xlabel("mean supply current while regulating (uA)")
-    ax.set_xlim(0, max(values) * 1.25)
-    ax.set_title(f"Supply current by block, typ, code 2.0 V, 1 uA: {sum(values):.2f} uA", fontsize=9)
-    _finish(fig, ax, png, source)
+    ax.set_xlabel("mean current after READY (uA)")
+    ax.set_xlim(0, max(values) * 1.3)
+    ax.set_title(f"By block, typ, code 2.0 V: idd {total:.2f} uA", fontsize=9)
+    ax.grid(True, lw=0.3)
+    points = []
+    for corner in CORNERS:
+        for code in (0, 7):
+            points.append((f"{corner}\n{code}", _figure(spec_dir, f"setpoint/{corner}_code_{code}/run.log", "idd")))
+    points.insert(1, ("typ\n5", total))
+    bx.bar(range(len(points)), [p[1] for p in points], color="tab:blue")
+    bx.set_xticks(range(len(points)), [p[0] for p in points], fontsize=6)
+    bx.axhline(25, color="k", lw=1, label="limit 25 uA (typ, code 5)")
+    bx.set_ylabel("supply current (uA)")
+    bx.set_title("By corner and code", fontsize=9)
+    bx.legend(fontsize=6)
+    _finish(fig, bx, png, source)
+
+
+def _figure(spec_dir: str, pattern: str, name: str) -> float:
+    figures = run_figures(_one(spec_dir, pattern))
+    if name not in figures:
+        raise MeasureError(f"{pattern} has no {name}")
+    return figures[name]
 
 
 def model_setpoints(rows) -> dict[str, list[float]]:
@@ -248,9 +289,9 @@ def datasheet(spec_dir: str, out_dir: str, source: str) -> None:
     os.makedirs(out_dir, exist_ok=True)
     plot_setpoint(rows, model_setpoints(rows), os.path.join(out_dir, "ds_setpoint.png"), source)
     plot_wakeup(spec_dir, vdd, os.path.join(out_dir, "ds_wakeup.png"), source)
-    plot_ripple(spec_dir, vdd, os.path.join(out_dir, "ds_ripple.png"), source)
+    plot_ripple(rows, spec_dir, vdd, os.path.join(out_dir, "ds_ripple.png"), source)
     plot_mismatch(rows, spec_dir, os.path.join(out_dir, "ds_mismatch.png"), source)
-    plot_idd(spec_dir, os.path.join(out_dir, "ds_idd.png"), source)
+    plot_idd(rows, spec_dir, os.path.join(out_dir, "ds_idd.png"), source)
 
 
 def main(argv: list[str]) -> int:
