@@ -50,88 +50,88 @@ RSU2 stu2 0 4.4meg
 .control
 run
 * supply levels as vectors (a .param is not a vector)
-meas tran va find v(vdda) at=1u
-meas tran vf find v(vddu) at=1u
-meas tran vh find v(vou2) at=1u
-meas tran vl find v(vof2) at=1u
+meas tran vdd_park find v(vdda) at=1u
+meas tran vdd_flip find v(vddu) at=1u
+meas tran vout_high find v(vou2) at=1u
+meas tran vout_low find v(vof2) at=1u
 * park-on time from the PARK edge (50 % at 200.5 ns) until VOUT <= VDD + 20 mV
-let vth = va + 0.02
-meas tran t_cross when v(voa)=$&vth fall=1
-let t_park_us = (t_cross - 200.5e-9) * 1e6
+let vout_parked = vdd_park + 0.02
+meas tran t_parked when v(voa)=$&vout_parked fall=1
+let t_park_us = (t_parked - 200.5e-9) * 1e6
 echo "t_park_us = $&t_park_us"
 * parked drop VDD - VOUT at 1 uA, settled
-meas tran vo_end avg v(voa) from=9u to=10u
-let vpark_mv = (va - vo_end) * 1e3
+meas tran vout_settled avg v(voa) from=9u to=10u
+let vpark_mv = (vdd_park - vout_settled) * 1e3
 echo "vpark_mv = $&vpark_mv"
 * power-down current into the block from VDD and VOUT together, averaged
-meas tran i_dd_pd avg i(vddd) from=5u to=10u
-meas tran i_vo_pd avg i(vod) from=5u to=10u
-let ipd_na = -(i_dd_pd + i_vo_pd) * 1e9
+meas tran i_vdd_pd avg i(vddd) from=5u to=10u
+meas tran i_vout_pd avg i(vod) from=5u to=10u
+let ipd_na = -(i_vdd_pd + i_vout_pd) * 1e9
 echo "ipd_na = $&ipd_na"
 * feed on-resistance at 1 uA: VOUT = 2.35 V, then 1.5 V
-meas tran st1 avg v(stf1) from=9u to=10u
-let rfeed_kohm = (vh - st1) / 1e-6 / 1e3
+meas tran strtop_high avg v(stf1) from=9u to=10u
+let rfeed_kohm = (vout_high - strtop_high) / 1e-6 / 1e3
 echo "rfeed_kohm = $&rfeed_kohm"
-meas tran st2 avg v(stf2) from=9u to=10u
-let rfeed_kohm = (vl - st2) / 1e-6 / 1e3
+meas tran strtop_low avg v(stf2) from=9u to=10u
+let rfeed_kohm = (vout_low - strtop_low) / 1e-6 / 1e3
 echo "rfeed_kohm = $&rfeed_kohm"
 * shifter flips: state checks first, so that a flip that never happened can't reuse a crossing
-meas tran pg1u find v(xu1.pg) at=700n
-meas tran fg1u find v(xu1.fg) at=700n
-meas tran pg1d find v(xu1.pg) at=1700n
-meas tran fg1d find v(xu1.fg) at=1700n
-meas tran pg2u find v(xu2.pg) at=700n
-meas tran fg2u find v(xu2.fg) at=700n
-meas tran pg2d find v(xu2.pg) at=1700n
-meas tran fg2d find v(xu2.fg) at=1700n
-let hf = vf / 2
-let hh = vh / 2
+meas tran pg_low_up find v(xu1.pg) at=700n
+meas tran fg_low_up find v(xu1.fg) at=700n
+meas tran pg_low_down find v(xu1.pg) at=1700n
+meas tran fg_low_down find v(xu1.fg) at=1700n
+meas tran pg_high_up find v(xu2.pg) at=700n
+meas tran fg_high_up find v(xu2.fg) at=700n
+meas tran pg_high_down find v(xu2.pg) at=1700n
+meas tran fg_high_down find v(xu2.fg) at=1700n
+let half_low = vdd_flip / 2
+let half_high = vout_high / 2
 * VOUT = 1.08 V, up (PARK rising)
 let tflip_up_ns = 1e6
-if (pg1u < 0.1*vf) & (fg1u > 0.9*vf)
-  meas tran ta when v(xu1.pg)=$&hf fall=1
-  meas tran tb when v(xu1.fg)=$&hf rise=1
-  let tw = ta
-  if tb > ta
-    let tw = tb
+if (pg_low_up < 0.1*vdd_flip) & (fg_low_up > 0.9*vdd_flip)
+  meas tran t_pg_low_up when v(xu1.pg)=$&half_low fall=1
+  meas tran t_fg_low_up when v(xu1.fg)=$&half_low rise=1
+  let t_later = t_pg_low_up
+  if t_fg_low_up > t_pg_low_up
+    let t_later = t_fg_low_up
   end
-  let tflip_up_ns = (tw - 200.5e-9) * 1e9
+  let tflip_up_ns = (t_later - 200.5e-9) * 1e9
 end
 echo "tflip_up_ns = $&tflip_up_ns"
 * VOUT = 1.08 V, down (PARK falling)
 let tflip_dn_ns = 1e6
-if (pg1d > 0.9*vf) & (fg1d < 0.1*vf)
-  meas tran tc when v(xu1.pg)=$&hf rise=1
-  meas tran td when v(xu1.fg)=$&hf fall=1
-  let tw = tc
-  if td > tc
-    let tw = td
+if (pg_low_down > 0.9*vdd_flip) & (fg_low_down < 0.1*vdd_flip)
+  meas tran t_pg_low_down when v(xu1.pg)=$&half_low rise=1
+  meas tran t_fg_low_down when v(xu1.fg)=$&half_low fall=1
+  let t_later = t_pg_low_down
+  if t_fg_low_down > t_pg_low_down
+    let t_later = t_fg_low_down
   end
-  let tflip_dn_ns = (tw - 1200.5e-9) * 1e9
+  let tflip_dn_ns = (t_later - 1200.5e-9) * 1e9
 end
 echo "tflip_dn_ns = $&tflip_dn_ns"
 * VOUT = 2.35 V, up
 let tflip_up_ns = 1e6
-if (pg2u < 0.1*vh) & (fg2u > 0.9*vh)
-  meas tran te when v(xu2.pg)=$&hh fall=1
-  meas tran tf when v(xu2.fg)=$&hh rise=1
-  let tw = te
-  if tf > te
-    let tw = tf
+if (pg_high_up < 0.1*vout_high) & (fg_high_up > 0.9*vout_high)
+  meas tran t_pg_high_up when v(xu2.pg)=$&half_high fall=1
+  meas tran t_fg_high_up when v(xu2.fg)=$&half_high rise=1
+  let t_later = t_pg_high_up
+  if t_fg_high_up > t_pg_high_up
+    let t_later = t_fg_high_up
   end
-  let tflip_up_ns = (tw - 200.5e-9) * 1e9
+  let tflip_up_ns = (t_later - 200.5e-9) * 1e9
 end
 echo "tflip_up_ns = $&tflip_up_ns"
 * VOUT = 2.35 V, down
 let tflip_dn_ns = 1e6
-if (pg2d > 0.9*vh) & (fg2d < 0.1*vh)
-  meas tran tg when v(xu2.pg)=$&hh rise=1
-  meas tran th when v(xu2.fg)=$&hh fall=1
-  let tw = tg
-  if th > tg
-    let tw = th
+if (pg_high_down > 0.9*vout_high) & (fg_high_down < 0.1*vout_high)
+  meas tran t_pg_high_down when v(xu2.pg)=$&half_high rise=1
+  meas tran t_fg_high_down when v(xu2.fg)=$&half_high fall=1
+  let t_later = t_pg_high_down
+  if t_fg_high_down > t_pg_high_down
+    let t_later = t_fg_high_down
   end
-  let tflip_dn_ns = (tw - 1200.5e-9) * 1e9
+  let tflip_dn_ns = (t_later - 1200.5e-9) * 1e9
 end
 echo "tflip_dn_ns = $&tflip_dn_ns"
 .endc

@@ -55,11 +55,13 @@ XM9 B L2N VDD VDD sg13_lv_pmos w=0.15u l=1.5u
 XM10 B L2N VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 
 * ---- P1 = NOR3(P2, GK, L1N) ----
-* the long enable pmos (8 um) next to the output starves the rising edge: 2.7 to 5 ns of dead time, which covers
-* the drivers' slewed turn-off; the falling edge stays fast
+* An rhigh of ~480 kOhm in the pull-up starves the rising edge: 3.4 to 3.8 ns of dead time, which covers the
+* drivers' slewed turn-off; the falling edge stays fast. A long pmos did the same, but its channel charge pulled
+* N1 below VSS and N1_B above VDD every cycle, and its transit time is beyond what a quasi-static model covers
 XN1 N1_A P2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XN2 N1_B GK N1_A VDD sg13_lv_pmos w=0.15u l=0.13u
-XN3 N1 L1N N1_B VDD sg13_lv_pmos w=0.15u l=8u
+XN3 N1_C L1N N1_B VDD sg13_lv_pmos w=0.15u l=0.13u
+XRN1 N1_C N1 VSS rhigh w=0.5u l=150u
 XN4 N1 GK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XN5 N1 L1N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XN6 N1 P2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -73,7 +75,8 @@ XN10 P1 N1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * ---- P2 = NOR3(P1, GB0, L2N) ----
 XP1 N2_A P1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XP2 N2_B GB0 N2_A VDD sg13_lv_pmos w=0.15u l=0.13u
-XP3 N2 L2N N2_B VDD sg13_lv_pmos w=0.15u l=8u
+XP3 N2_C L2N N2_B VDD sg13_lv_pmos w=0.15u l=0.13u
+XRN2 N2_C N2 VSS rhigh w=0.5u l=150u
 XP4 N2 GB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP5 N2 L2N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP6 N2 P1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
