@@ -40,10 +40,11 @@ Cgate vout 0 20p
 Vload vout vl 0
 Iload vl 0 {iload}
 
-* cshunt gives the pnpMPA's inner nodes and the d_cosim bridges the 1 fF that a drawn node has, and the 2 ns
-* bound keeps steps off the comparator's edge: without either, runs stopped with 'Timestep too small'
+* cshunt gives the pnpMPA's inner nodes and the d_cosim bridges the 1 fF that a drawn node has, and the 1 ns
+* bound keeps steps off the comparator's clock edge: without either, or with a 2 ns bound, runs stopped with
+* 'Timestep too small' there or in a pnpMPA
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
-.tran 5n {tstop} 0 2n
+.tran 5n {tstop} 0 1n
 .csparam vtgt_c={1.5 + 0.1*code}
 .csparam vhc={vdd/2}
 .csparam code_c={code}

@@ -29,14 +29,12 @@ Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 Cgate vout 0 20p
 Iload vout 0 {iload}
 
-* abstol 100 pA, vntol 10 uV (the currents judged are 1000 times larger) and cshunt 1 fF from every node to
-* ground, the least wiring capacitance a drawn node has: without them runs stopped with "Timestep too small" at
-* CLK falling edges, at nodes with no capacitance of their own (inside the kit's pnpMPA of pumpsub, in the
-* d_cosim bridges); see the design notes. Steps bounded to 2 ns: the setpoint run at slow, code 2.2 V, 2 uA
-* stopped with 'Timestep too small' at a pumpsub pnpMPA at 4.17 us without it (design notes)
+* cshunt gives the pnpMPA's inner nodes and the d_cosim bridges the 1 fF that a drawn node has, and the 1 ns
+* bound keeps steps off the comparator's clock edge: without either, or with a 2 ns bound, runs stopped with
+* 'Timestep too small' there or in a pnpMPA
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
 * long enough for the measure's final value, the mean of the last 10 us, to start after the wake-up
-.tran 5n {tstop} 0 2n
+.tran 5n {tstop} 0 1n
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)
 run
