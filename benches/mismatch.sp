@@ -1,31 +1,31 @@
-mismatch: the feedback path's trip point (dac + comp + the park block's feed), VOUT ramped through the set point
-* Row vout_2v2_3sigma takes vtrip (V): VOUT at the CKC edge that decided the first ABOVE = 1, over seeded samples.
-* Design review R4 reads trip_err_mv and the kick figures with mismatch off, at codes 0 and 7, every corner.
-*
-* The loop as the top wires it (ip/tonpump.spice): VOUT feeds STRTOP through the park block (PARK = 0), the dac's
-* tap k and its REFF replica go to the comparator's INP and INN, ABOVE = 1 when TAP > REFF. In the macro CKC is
-* CLK through clkgen's two gates (GB0 = NAND(CLK, RUN), CKC = not GB0), so it is CLK itself here: an ideal
-* 10 MHz pulse with 1 ns edges as in benches/comp.sp, rising edge n (n = 0, 1, ...) at 50.5 ns + n x 100 ns (50 %).
-* VOUT is an ideal ramp from the target - 60 mV to the target + 80 mV over 17.5 us: 8 mV/us, 0.8 mV a decision
-* at the output (0.22 mV at TAP at code 7), 175 decisions, the target crossed at 7.5 us. The window holds the
-* trip with margin: 30 seeded samples at typ, code 7, tripped from -26 to +35 mV about the target (sigma 16 mV).
+mismatch: the feedback path's trip point, VOUT ramped through the set point, the comparator on clkgen's clock
+* Rows: vout_2v2_3sigma (vtrip, V, seeded samples at code 7), trip_codes and trip_codes_corners (trip_error_mv,
+* at TAP, mismatch off). vtrip is VOUT at the CKC rising edge that decided the first ABOVE = 1.
 .param code=7 iload=1u
-* target of this code; tap fraction 0.6 / target
-.param vtgt={1.5 + 0.1*code}
+.param target={1.5 + 0.1*code}
+.csparam target={target}
 .csparam vh={vdd/2}
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
-* rshunt and cshunt as the whole-macro decks: without them one of 30 seeded samples at typ (seed 10) stopped with
-* 'Timestep too small' at xdac.t7 on the CKC edge at 5.35 us; either one alone lets it finish
+* rshunt, cshunt, abstol and vntol as the whole-macro decks. reltol 5e-5: with 1e-4 two of 30 seeded samples at
+* typ and a run at slow stopped with 'Timestep too small' in clkgen (GB0, X), and at fast the first decisions,
+* 60 mV below the target, gave ABOVE = 1
+.option method=gear reltol=5e-5 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 
 vdd vdd 0 {vdd}
 vref vref 0 0.6
-vck ck 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-vout vout 0 pwl(0 {vtgt - 0.06} 17.5u {vtgt + 0.08})
-* the output's load: drawn from the ideal ramp source, it changes nothing here; kept so the deck takes {iload}
+* CLK from the tile through a kit buffer, as in the whole-macro decks
+vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vtile vtile 0 {vdd}
+xbclk clk clki vtile 0 sg13g2_buf_2
+* the macro's clkgen gives CKC, RUN high. Its own ABOVE input is held high, so that P1 and P2 stay low: the
+* comparator sees the macro's CKC edge and delay without the pump's cost
+vrun run 0 {vdd}
+xclkgen clk run vdd ckc p1 p2 vdd 0 tonpump_clkgen
+* VOUT from the target - 60 mV to the target + 80 mV over 17.5 us: 0.8 mV a decision at the output
+vout vout 0 pwl(0 {target - 0.06} 17.5u {target + 0.08})
+* the output's load, drawn from the ramp's source: it changes nothing here, and keeps {iload} in the deck
 iload vout 0 {iload}
 * PARK = 0: the park switch off, the feed on, the shifter supplied from VOUT
 vpark park 0 0
-* one-hot select from {vdd}: SELk = vdd for k = code
 vsel0 sel0 0 {vdd*(code == 0)}
 vsel1 sel1 0 {vdd*(code == 1)}
 vsel2 sel2 0 {vdd*(code == 2)}
@@ -37,78 +37,89 @@ vsel7 sel7 0 {vdd*(code == 7)}
 
 xpark park vout strtop vdd 0 tonpump_park
 xdac strtop vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tap reff vdd 0 tonpump_dac
-xcomp tap reff ck above vdd 0 tonpump_comp
+xcomp tap reff ckc above vdd 0 tonpump_comp
 * ABOVE's load: clkgen's latch input and the sequencer's input, with their wire (as benches/comp.sp)
 cab above 0 5f
-* the SR latch starts with ABOVE = 0; the first decisions, 60 mV below the target, keep it there
-.ic v(xcomp.lq)=0 v(xcomp.lqb)={vdd}
+* defined start: the comparator's latch at ABOVE = 0 (the first decisions, 60 mV below the target, keep it),
+* clkgen's latches as ABOVE = 1 leaves them
+.ic v(xcomp.lq)=0 v(xcomp.lqb)={vdd} v(xclkgen.a)=0 v(xclkgen.b)=0
 
-.save v(vout) v(above) v(tap) v(reff)
-* 10 ns print step (the solver's own steps resolve the edges), steps bounded to 2 ns: ~35 s a run, against ~100 s
-* for the 50 us ramp at 4 mV/us. Same seeds, the two ramps tripped within one decision (0.2 and 0.6 mV at the
-* output, seeds 1 and 2 at typ, code 7; 0.2 mV with mismatch off), against 16 mV of sigma. The 2 ns bound: in
-* CI's 30 samples at typ (commit f53a1af) seeds 13 and 16 stopped with 'Timestep too small' at STRTOP or the
-* shifter's PG at a CKC rising edge; with the bound both ended, their trips within 0.8 mV of runs with a 10 fF cshunt
-.tran 10n 17.5u 0 2n
+.save v(vout) v(above) v(ckc) v(tap) v(reff)
+* steps bounded to 1 ns: unbounded, a run with mismatch off tripped 14 mV early at TAP; at 2 ns one of 30 seeded
+* samples at typ stopped with 'Timestep too small' at clkgen's GB0 on a CLK edge
+.tran 10n 17.5u 0 1n
 
 .control
+* run to the first ABOVE = 1, then 100 ns on for the deciding edge's kick; a run without one ends at 17.5 us and
+* fails below, printing no vtrip
+stop when v(above) > $&vh
 run
-* the first ABOVE = 1; a run without one fails here (tup is never set), it prints no vtrip
-meas tran tup when v(above)=$&vh rise=1
-* the rising CKC edge that decided it, and VOUT there
-let t0 = 50.5e-9 + floor((tup - 50.5e-9)/100e-9)*100e-9
-meas tran vt find v(vout) at=$&t0
-let tdec = (tup - t0)*1e9
-* the target: the ramp starts 60 mV below it
-let vtg = v(vout)[0] + 0.06
-echo "vtrip = $&vt"
-echo "t_decision_ns = $&tdec"
-* TAP-referred trip error: (vtrip - target) x fraction
-let terr = (vt - vtg)*0.6/vtg*1e3
-echo "trip_err_mv = $&terr"
-* kick: over six edges, three deciding ABOVE = 0 (near 2.5 us, the ramp 40 mV below the target) and three
-* deciding ABOVE = 1 (near 15 us, 60 mV above), the largest |v - v(t0 - 2 ns)| from t0 - 2 ns to t0 + 98 ns, for TAP, REFF
-* and their difference (what the comparator sees)
-let vd = v(tap) - v(reff)
-let ktap = 0
-let kreff = 0
-let kdiff = 0
-foreach e 24 25 26 149 150 151
-  let tb = 50.5e-9 + $e*100e-9 - 2e-9
-  let te = tb + 100e-9
-  meas tran b_tap find v(tap) at=$&tb
-  meas tran hi_tap max v(tap) from=$&tb to=$&te
-  meas tran lo_tap min v(tap) from=$&tb to=$&te
-  meas tran b_reff find v(reff) at=$&tb
-  meas tran hi_reff max v(reff) from=$&tb to=$&te
-  meas tran lo_reff min v(reff) from=$&tb to=$&te
-  meas tran b_d find vd at=$&tb
-  meas tran hi_d max vd from=$&tb to=$&te
-  meas tran lo_d min vd from=$&tb to=$&te
-  if hi_tap - b_tap > ktap
-    let ktap = hi_tap - b_tap
+if v(above)[length(time) - 1] > vh
+  let t_more = time[length(time) - 1] + 100e-9
+  delete all
+  stop when time > $&t_more
+  resume
+end
+meas tran t_above when v(above)=$&vh rise=1
+* the CKC rising edge that decided it: the one in the 100 ns before
+let t_search = t_above - 100e-9
+meas tran t_edge when v(ckc)=$&vh rise=1 td=$&t_search
+meas tran vout_at_edge find v(vout) at=$&t_edge
+let decision_ns = (t_above - t_edge)*1e9
+echo "vtrip = $&vout_at_edge"
+echo "t_decision_ns = $&decision_ns"
+let trip_error = (vout_at_edge - target)*0.6/target*1e3
+echo "trip_error_mv = $&trip_error"
+
+* kick: the largest excursion from 2 ns before a CKC edge over the next 100 ns, of TAP, REFF and TAP - REFF
+* (what the comparator sees), over three edges near 2.5 us (40 mV below the target), the two before the
+* trip and the one that decided it
+let diff = v(tap) - v(reff)
+let kick_tap = 0
+let kick_reff = 0
+let kick_diff = 0
+foreach edge 25 26 27 -2 -1 0
+  if $edge > 0
+    meas tran t_kick when v(ckc)=$&vh rise=$edge
+  else
+    let t_find = t_edge + $edge*100e-9 - 50e-9
+    meas tran t_kick when v(ckc)=$&vh rise=1 td=$&t_find
   end
-  if b_tap - lo_tap > ktap
-    let ktap = b_tap - lo_tap
+  let t_from = t_kick - 2e-9
+  let t_to = t_from + 100e-9
+  meas tran base_tap find v(tap) at=$&t_from
+  meas tran high_tap max v(tap) from=$&t_from to=$&t_to
+  meas tran low_tap min v(tap) from=$&t_from to=$&t_to
+  meas tran base_reff find v(reff) at=$&t_from
+  meas tran high_reff max v(reff) from=$&t_from to=$&t_to
+  meas tran low_reff min v(reff) from=$&t_from to=$&t_to
+  meas tran base_diff find diff at=$&t_from
+  meas tran high_diff max diff from=$&t_from to=$&t_to
+  meas tran low_diff min diff from=$&t_from to=$&t_to
+  if high_tap - base_tap > kick_tap
+    let kick_tap = high_tap - base_tap
   end
-  if hi_reff - b_reff > kreff
-    let kreff = hi_reff - b_reff
+  if base_tap - low_tap > kick_tap
+    let kick_tap = base_tap - low_tap
   end
-  if b_reff - lo_reff > kreff
-    let kreff = b_reff - lo_reff
+  if high_reff - base_reff > kick_reff
+    let kick_reff = high_reff - base_reff
   end
-  if hi_d - b_d > kdiff
-    let kdiff = hi_d - b_d
+  if base_reff - low_reff > kick_reff
+    let kick_reff = base_reff - low_reff
   end
-  if b_d - lo_d > kdiff
-    let kdiff = b_d - lo_d
+  if high_diff - base_diff > kick_diff
+    let kick_diff = high_diff - base_diff
+  end
+  if base_diff - low_diff > kick_diff
+    let kick_diff = base_diff - low_diff
   end
 end
-let ktap_mv = ktap*1e3
-let kreff_mv = kreff*1e3
-let kdiff_mv = kdiff*1e3
-echo "kick_tap_mv = $&ktap_mv"
-echo "kick_reff_mv = $&kreff_mv"
-echo "kick_diff_mv = $&kdiff_mv"
+let kick_tap_mv = kick_tap*1e3
+let kick_reff_mv = kick_reff*1e3
+let kick_diff_mv = kick_diff*1e3
+echo "kick_tap_mv = $&kick_tap_mv"
+echo "kick_reff_mv = $&kick_reff_mv"
+echo "kick_diff_mv = $&kick_diff_mv"
 .endc
 .end

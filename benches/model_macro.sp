@@ -1,13 +1,9 @@
-model macro: the whole macro at code 2.0 V from PD falling, for the model's agreement row (typical only)
-* As benches/wakeup.sp and benches/setpoint.sp: kit buffers on CLK, PD and CODE, VREF through 10 kOhm, 20 pF and
-* 1 uA on VOUT, the sequencer through d_cosim, its standard cells left out (no current figure here). Writes
-* model_macro.raw (vout clk phi1 ready pd); the model bench takes the set point from it as tonpump/measure.py
-* takes vavg: whole regulation cycles from READY to the end, at least 10, the halves' medians within 2 mV.
-* PD falls at 1.001 us, as in benches/wakeup.sp, which ran through 45 us with these options at typ; with PD at
-* 0.501 us this deck stopped with 'Timestep too small' at 18.87 us. The run ends at tstop: the model bench sets it
-* from the model's READY time and regulation cycle, 5 % added to each, so that it holds READY, the cycle under way
-* and the 10 whole cycles that the window needs (typ: about 26 us; the 45 us wakeup run had READY at 8.55 us and
-* its 11th cycle start after it at 24.51 us).
+model macro: the whole macro at code 2.0 V from PD falling, for the model's agreement row
+* As benches/wakeup.sp: kit buffers on CLK, PD and CODE, VREF through 10 kOhm, 20 pF and 1 uA on VOUT, the
+* sequencer through d_cosim without its standard cells (no current figure here). Writes model_macro.raw; the model
+* bench takes the set point from it as tonpump/measure.py takes vavg, over whole regulation cycles after READY.
+* The model bench sets tstop from the model's READY time and regulation cycle, 5 % added to each, so that the run
+* holds READY, the cycle under way and the whole cycles that the window needs.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $STDCELLS
@@ -34,10 +30,10 @@ Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
 Cgate vout 0 20p
 Iload vout 0 {iload}
 
-* options as benches/setpoint.sp (the reasons are there): reltol 5e-5, as there; with 1e-4 the run with the
-* dac_bottom_segment fault stopped with 'Timestep too small' at 19.87 us
-.option method=gear reltol=5e-5 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
-.tran 5n {tstop} 0 2n
+* options as benches/wakeup.sp, the same macro from the same PD edge. PD at 0.501 us stopped this deck with
+* 'Timestep too small' at 18.87 us
+.option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15 gmin=1e-11
+.tran 5n {tstop} 0 1n
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd)
 run

@@ -69,7 +69,7 @@ let id_b = i(vsp)
 echo "id_1mv = $&id_b"
 alter vinp dc = 0.6
 alter vinn dc = 0.6
-tran 0.01n 60n
+tran 0.01n 12n
 let t_int = -1
 meas tran t_int trig v(ck) val=$&vh rise=1 targ v(xct.sp) val=$&vsp fall=1
 let t_int_ns = 1e9*t_int

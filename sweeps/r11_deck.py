@@ -3,10 +3,10 @@
     python3 sweeps/r11_deck.py DECK [CELL ...]
 
 A command bench (design review R11). It takes signoff's header ($SIGNOFF_HEADER: the kit's sections, seed,
-temperature, vdd) and cells ($SIGNOFF_NETLIST), gives every kit device inside each named CELL the instance
-parameter mm_ok=0 (the kit's own switch: rhigh, cap_cmim and the sg13 MOS subcircuits draw no mismatch then),
-and runs DECK on that netlist in $SIGNOFF_DIR. It prints the deck's `name = number` lines and exits non-zero
-when ngspice fails or prints none.
+temperature, vdd), cells ($SIGNOFF_NETLIST) and, for a deck that uses them, the kit's standard cells. It gives
+every kit device inside each named CELL the instance parameter mm_ok=0 (the kit's own switch: rhigh, cap_cmim and
+the sg13 MOS subcircuits draw no mismatch then), and runs DECK on that netlist in $SIGNOFF_DIR. It prints the
+deck's `name = number` lines and exits non-zero when ngspice fails or prints none.
 """
 
 from __future__ import annotations
@@ -17,6 +17,7 @@ import subprocess
 import sys
 
 KIT_DEVICES = ("rhigh", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def without_mismatch(netlist: str, cells: set[str]) -> tuple[str, int]:
@@ -53,8 +54,12 @@ def main(argv: list[str]) -> int:
     with open(cells_path, "w") as f:
         f.write(netlist)
     run_sp = os.path.join(run_dir, "r11_run.sp")
+    includes = [os.environ["SIGNOFF_HEADER"], cells_path]
+    # the kit's standard cells, for a deck that clocks through a kit buffer
+    if any("sg13g2_" in line.split("*")[0].lower() for line in body if line.lower().startswith("x")):
+        includes.append(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS))
     with open(run_sp, "w") as f:
-        f.write(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {cells_path}\n")
+        f.write(title + "\n" + "".join(f".include {path}\n" for path in includes))
         f.write("\n".join(body) + "\n")
     proc = subprocess.run(["ngspice", "-b", run_sp], cwd=run_dir, capture_output=True, text=True)
     with open(os.path.join(run_dir, "r11_ngspice.log"), "w") as f:

@@ -106,6 +106,17 @@ def test_trip_point_and_error():
     assert model.trip_error(1.99, 0.3) == pytest.approx(-3e-3)
 
 
+def test_interpolated_errors():
+    # 1 mV at code 0, 4 mV at 3, 0 at 5, 2 mV at 7: codes 1, 2 at 2, 3 mV; 4 at 2 mV; 6 at 1 mV
+    errors = model.interpolate_errors({0: 1e-3, 3: 4e-3, 5: 0.0, 7: 2e-3})
+    assert [errors[k] * 1e3 for k in range(8)] == pytest.approx([1, 2, 3, 4, 2, 0, 1, 2], abs=1e-12)
+    # the order given does not matter
+    assert model.interpolate_errors({7: 2e-3, 0: 1e-3}) == pytest.approx(
+        {k: (1 + k / 7) * 1e-3 for k in range(8)}, abs=1e-15)
+    with pytest.raises(ValueError):
+        model.interpolate_errors({0: 1e-3, 5: 0.0})
+
+
 def test_set_point_and_ripple():
     # 2.0 + 20 mV / 2 - 1.5 mV / 2 = 2.00925 V; ripple 20 + 1.5 = 21.5 mV
     assert model.set_point(2.0, 20e-3, 1.5e-3) == pytest.approx(2.00925, abs=1e-12)
@@ -169,10 +180,18 @@ def test_noise_integration_and_thermal_density():
 
 def test_bench_fails_without_signoff(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "tonpump.modelbench"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    for bench in ("fit", "agreement"):
+        done = subprocess.run([sys.executable, "-m", "tonpump.modelbench", bench], cwd=ROOT, env=env,
+                              capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "not run by signoff" in done.stderr
+        assert "=" not in done.stdout
+
+
+def test_bench_needs_its_name():
+    done = subprocess.run([sys.executable, "-m", "tonpump.modelbench"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "not run by signoff" in done.stderr
+    assert "usage" in done.stderr
     assert "=" not in done.stdout
 
 

@@ -122,6 +122,15 @@ def trip_error(vtrip: float, ratio: float, vref: float = VREF) -> float:
     return vtrip * ratio - vref
 
 
+def interpolate_errors(errors: dict[int, float]) -> dict[int, float]:
+    """The comparator's error at TAP at every code, linear in code between the codes measured. The tracking
+    replica gives TAP and REFF the same source at every code, so the error is flat to within a decision's step."""
+    known = sorted(errors)
+    if len(known) < 2 or known[0] != 0 or known[-1] != 7:
+        raise ValueError(f"errors at codes {known}: codes 0 and 7 are needed")
+    return {k: float(np.interp(k, known, [errors[c] for c in known])) for k in range(8)}
+
+
 def trip_point(ratio: float, error: float, vref: float = VREF) -> float:
     """Output at which the loop decides to pump: (VREF + the comparator's error at TAP) / the tap ratio."""
     return (vref + error) / ratio

@@ -1,20 +1,7 @@
-"""The model bench: block runs at one corner, the model's fits and predictions; at typical, the whole macro too.
+"""The model's benches: block runs, the model's fits and predictions, and its agreement with the macro.
 
-signoff runs `python3 -m tonpump.modelbench` once a corner (bench `model` in signoff/tonpump.toml), from the
-project's root, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP
-set. Each deck of benches/model_*.sp includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs in SIGNOFF_DIR and
-prints `name = number`; a deck that fails, or a figure it does not give, ends the bench with exit status 1.
-
-  model_pump   clkdrv, pump, pumpsub (extracted): load lines at two supplies -> Vt, C, Cs / C
-  model_dac    park feed, dac, comparator gates at DC -> tap ratios, the string's load; the reservoir's C;
-               the tap's lag behind a climbing output
-  model_trip   park feed, dac, comparator on the load's droop, every code -> the loop's decision levels
-  model_noise  .noise of the divider and of the input pair at its integration point, the integration window
-  model_macro  (typical) the whole macro at code 2.0 V -> the transistors' set point, for agreement_mv
-
-Printed in the rows' units: vout_cK (V), ripple_1v5 and ripple_2v2 (mV), wakeup (us), vtrip_lo_2v2 and
-vtrip_hi_2v2 (V, mean -+ 3 sigma at code 2.2 V), noise_2v2 (mV rms at the output), rhigh_thermal (the divider's
-.noise density over 4kTR), agreement_mv (typical); and, for the record, the fit and the pieces of each figure.
+    python3 -m tonpump.modelbench fit         bench modelfit, every corner: the model's rows
+    python3 -m tonpump.modelbench agreement   bench model, typical: agreement_mv against the whole macro
 """
 
 from __future__ import annotations
@@ -25,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -38,9 +26,9 @@ PD_FALL = 1.001e-6       # benches/model_macro.sp: PD falls here
 MACRO_MARGIN = 1.05      # on the model's READY time and regulation cycle, for the macro run's length
 CLIMB_SLOPE = 0.2e6      # benches/model_dac.sp: the climbing divider's ramp (V/s)
 CODE_TOP = 7             # the mismatch row's code, 2.2 V
-RAMP_ABOVE = 0.01        # benches/model_trip.sp: each ramp starts this far above its centre
-RAMP_SPAN = 0.05         # and falls this far at the slowest code's droop
-RAMP_SPAN_WIDE = 0.15    # or this far, when a code's decision lies below the first
+TRIP_CODES = [0, 5, 7]    # the codes whose trip the transistors give the fit; the others are interpolated
+RAMP_ABOVE = 0.005       # benches/model_trip.sp: each ramp starts this far above its centre
+RAMP_SPAN = 0.15         # and falls at most this far at the slowest code's droop; the run stops at the last decision
 FIT_SETTLED = 0.02       # the pump's two windows agree within 2 % or it has not settled
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -112,7 +100,7 @@ def run_deck(name: str, env: dict[str, str], need: list[str], params: dict[str, 
         text = f.read()
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {done.returncode} (see {log})")
-    for bad in ("Timestep too small", "simulation(s) aborted", "Error on line"):
+    for bad in ("Timestep too small", "simulation(s) aborted", "simulation aborted", "Error on line"):
         if bad in text:
             raise BenchError(f"{name}: '{bad}' in {log}")
     figures: dict[str, float] = {}
@@ -163,34 +151,33 @@ def noise_spectrum(path: str) -> tuple[np.ndarray, np.ndarray]:
     return data[:, 0], data[:, 1]
 
 
-class OutsideRamp(BenchError):
-    """A code's decision fell outside its ramp."""
-
-
-def trip_levels(env: dict[str, str], centres: dict[int, float], rates: dict[int, float], span: float
-                ) -> dict[int, float]:
-    """The loop's decision level of each code (V) from benches/model_trip.sp, its droop running `span` from
-    10 mV above each centre."""
+def trip_levels(env: dict[str, str], centres: dict[int, float], rates: dict[int, float],
+                codes: list[int]) -> dict[int, float]:
+    """The loop's decision level of each of `codes` (V) from benches/model_trip.sp, its droop running from
+    RAMP_ABOVE above each centre."""
     params = {f"vc{k}": centres[k] for k in range(8)}
     params.update({f"drop{k}": rates[k] for k in range(8)})
-    ramp_time = max(span / rates[k] for k in range(8))
+    params.update({f"run{k}": float(k in codes) for k in range(8)})
+    ramp_time = max(RAMP_SPAN / rates[k] for k in codes)
     params["tramp"] = ramp_time
-    trip = run_deck("model_trip", env, [f"vdec_{k}" for k in range(8)], params)
+    trip = run_deck("model_trip", env, [f"vdec_{k}" for k in codes], params)
     levels = {}
-    for k in range(8):
+    for k in codes:
         vtrip = trip[f"vdec_{k}"]
         # a decision in the ramp's first two cycles or its last is no trip point
         top = centres[k] + RAMP_ABOVE - 2 * rates[k] / model.F_CLK
         bottom = centres[k] + RAMP_ABOVE - rates[k] * ramp_time + rates[k] / model.F_CLK
         if not bottom < vtrip < top:
-            raise OutsideRamp(f"code {k} decided at {vtrip} V, outside its ramp's {bottom:.4f} to {top:.4f} V")
+            raise BenchError(f"model_trip: code {k} decided at {vtrip} V, outside its ramp's {bottom:.4f} to "
+                             f"{top:.4f} V")
         levels[k] = vtrip
     return levels
 
 
 def macro_set_point(raw_path: str, vdd: float) -> tuple[float, float, int]:
     """The transistors' set point as tonpump/measure.py takes vavg: whole regulation cycles from READY to the
-    end, at least 10, the halves agreeing; also READY's time from PD falling (s) and the cycles used."""
+    end, at least measure.MIN_CYCLES, the halves agreeing; also READY's time from PD falling (s) and the cycles
+    used."""
     raw = measure.read_raw(raw_path)
     t = raw.time
     period = measure.clock_period(t, raw["clk"], vdd)
@@ -206,11 +193,22 @@ def macro_set_point(raw_path: str, vdd: float) -> tuple[float, float, int]:
 # ----------------------------------------------------------------------------------------------- the bench
 
 
-def bench() -> dict[str, float]:
-    env = environment()
+@dataclass
+class Loop:
+    """What the block runs give the loop's model at one corner."""
+
+    vdd: float
+    pump: model.PumpParams
+    ratios: dict[int, float]
+    c_out: float
+    r_load: float
+    lag: float
+    trips: dict[int, float]
+
+
+def loop_blocks(env: dict[str, str], codes: list[int], out: dict[str, float]) -> Loop:
+    """The pump's fit, the divider and the reservoir, and the trip points of `codes`, their figures in `out`."""
     vdd = float(env["SIGNOFF_VDD"])
-    temp = float(env["SIGNOFF_TEMP"])
-    out: dict[str, float] = {}
 
     # the pump: Dickson parameters of this corner
     pump = run_deck("model_pump", env, [f"iout_{a}{b}" for a in PUMP_POINTS for b in PUMP_OUTPUTS]
@@ -228,38 +226,54 @@ def bench() -> dict[str, float]:
     c_out = dac["c_res_pf"] * 1e-12 + GATE_LOAD + WIRE_LOAD
     r_load = dac["rload_mohm"] * 1e6
     out.update(c_out_pf=c_out * 1e12, rload_mohm=dac["rload_mohm"])
-
-    # trip points: the comparator's error with the divider as its source
-    centres = {k: model.VREF / dac[f"ratio_{k}"] for k in range(8)}
-    rates = {k: (model.I_LOAD + centres[k] / r_load) / c_out for k in range(8)}
-    try:
-        decisions = trip_levels(env, centres, rates, RAMP_SPAN)
-    except OutsideRamp as err:
-        # a trip further below its centre than the droop runs (a far-off divider): once more, three times as far
-        print(f"# model_trip: {err}; again over {RAMP_SPAN_WIDE * 1e3:.0f} mV", flush=True)
-        decisions = trip_levels(env, centres, rates, RAMP_SPAN_WIDE)
-    steps = {}
-    trips = {}
-    for k in range(8):
-        ratio = dac[f"ratio_{k}"]
-        vtrip = decisions[k]
-        error = model.trip_error(vtrip, ratio)
-        trips[k] = model.trip_point(ratio, error)
-        sag = model.droop(model.I_LOAD + trips[k] / r_load, c_out)
-        steps[k] = model.transfer(trips[k], vdd, p, c_out)
-        out[f"trip_err_mv_c{k}"] = error * 1e3
-        out[f"vout_c{k}"] = model.set_point(trips[k], steps[k], sag)
-    for k, tag in ((0, "1v5"), (7, "2v2")):
-        sag = model.droop(model.I_LOAD + trips[k] / r_load, c_out)
-        out[f"ripple_{tag}"] = model.ripple(steps[k], sag) * 1e3
-
-    # wake-up at code 2.0 V: the charge equation from VDD, cycle by cycle, judged as the wakeup row judges
-    load = model.I_LOAD + trips[CODE_WAKE] / r_load
     lag = dac["lag_mv_5"] * 1e-3 / CLIMB_SLOPE
     if not 0 <= lag < 1e-6:
         raise BenchError(f"model_dac: the tap lags the climb by {dac['lag_mv_5']} mV, no first-order lag")
     out["tap_lag_us"] = lag * 1e6
-    rise = model.climb(vdd, trips[CODE_WAKE], p, c_out, load, t_end=45e-6, lag=lag)
+
+    # trip points: the comparator's error with the divider as its source
+    ratios = {k: dac[f"ratio_{k}"] for k in range(8)}
+    centres = {k: model.VREF / ratios[k] for k in range(8)}
+    rates = {k: (model.I_LOAD + centres[k] / r_load) / c_out for k in range(8)}
+    decisions = trip_levels(env, centres, rates, codes)
+    errors = {k: model.trip_error(decisions[k], ratios[k]) for k in codes}
+    for k, error in errors.items():
+        out[f"trip_error_mv_c{k}"] = error * 1e3
+    if len(codes) > 1:
+        errors = model.interpolate_errors(errors)
+    trips = {k: model.trip_point(ratios[k], error) for k, error in errors.items()}
+    return Loop(vdd, p, ratios, c_out, r_load, lag, trips)
+
+
+def set_point(loop: Loop, code: int) -> float:
+    """The model's regulated output at a code whose trip point the loop holds."""
+    trip = loop.trips[code]
+    sag = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
+    step = model.transfer(trip, loop.vdd, loop.pump, loop.c_out)
+    return model.set_point(trip, step, sag)
+
+
+def wake_climb(loop: Loop) -> model.Climb:
+    """Wake-up at code 2.0 V: the charge equation from VDD, cycle by cycle."""
+    load = model.I_LOAD + loop.trips[CODE_WAKE] / loop.r_load
+    return model.climb(loop.vdd, loop.trips[CODE_WAKE], loop.pump, loop.c_out, load, t_end=45e-6, lag=loop.lag)
+
+
+def fit() -> dict[str, float]:
+    """Bench `modelfit`: the model's rows at this corner."""
+    env = environment()
+    temp = float(env["SIGNOFF_TEMP"])
+    out: dict[str, float] = {}
+    loop = loop_blocks(env, TRIP_CODES, out)
+    for k in range(8):
+        out[f"vout_c{k}"] = set_point(loop, k)
+    for k, tag in ((0, "1v5"), (7, "2v2")):
+        trip = loop.trips[k]
+        sag = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
+        out[f"ripple_{tag}"] = model.ripple(model.transfer(trip, loop.vdd, loop.pump, loop.c_out), sag) * 1e3
+
+    # wake-up at code 2.0 V, judged as the wakeup row judges
+    rise = wake_climb(loop)
     starts = measure.regulation_cycles(rise.phi1_rises, 1 / model.F_CLK)
     t_wake, _ = measure.wake_time(rise.t, rise.vout, starts, 0.0)
     out["wakeup"] = t_wake * 1e6
@@ -269,9 +283,9 @@ def bench() -> dict[str, float]:
     noise = run_deck("model_noise", env, ["pair_current_ua", "t_int_ns", "id_0mv", "id_1mv"])
     f_dac, n_dac = noise_spectrum(os.path.join(env["SIGNOFF_DIR"], "model_noise_dac.txt"))
     f_pair, n_pair = noise_spectrum(os.path.join(env["SIGNOFF_DIR"], "model_noise_pair.txt"))
-    ratio7 = dac[f"ratio_{CODE_TOP}"]
-    # rhigh's thermal noise: the plateau at 10 kHz against 4kTR of TAP's source and REFF's (tap 7's place)
-    expected = model.thermal_density(2 * model.tap_source_resistance(ratio7, r_load), temp)
+    ratio7 = loop.ratios[CODE_TOP]
+    # rhigh's thermal noise: the plateau at 10 kHz against 4kTR of TAP's source and REFF's, the same tap's
+    expected = model.thermal_density(2 * model.tap_source_resistance(ratio7, loop.r_load), temp)
     out["rhigh_thermal"] = float(np.interp(1e4, f_dac, n_dac)) / expected
     t_int = noise["t_int_ns"] * 1e-9
     pair = model.integrate_noise(f_pair, n_pair, NOISE_FROM, 1 / (2 * t_int))
@@ -287,32 +301,49 @@ def bench() -> dict[str, float]:
     out["offset_sigma_mv"] = sigma_comp * 1e3
     out["trip_sigma_mv_2v2"] = sigma * 1e3
     # the mismatch runs' centre: the kit draws rhigh about +1 sigma, which raises the ratio and lowers the trip
-    centre = trips[CODE_TOP] / (1 + model.ratio_shift(CODE_TOP))
+    centre = loop.trips[CODE_TOP] / (1 + model.ratio_shift(CODE_TOP))
     out["vtrip_mean_2v2"] = centre
     out["vtrip_lo_2v2"] = centre - spread
     out["vtrip_hi_2v2"] = centre + spread
-
-    # typical: the transistors' set point at code 2.0 V against the model's
-    if env["SIGNOFF_CORNER"] == "typ":
-        sag = model.droop(load, c_out)
-        cycle = (steps[CODE_WAKE] / sag + 1) / model.F_CLK
-        t_stop = PD_FALL + MACRO_MARGIN * (rise.t_ready + (measure.MIN_CYCLES + 1) * cycle) + 0.2e-6
-        out["macro_tstop_us"] = t_stop * 1e6
-        run_deck("model_macro", env, [], {"tstop": t_stop})
-        try:
-            vavg, t_ready, cycles = macro_set_point(os.path.join(env["SIGNOFF_DIR"], "model_macro.raw"), vdd)
-        except measure.MeasureError as err:
-            raise BenchError(f"model_macro: {err}") from err
-        out["transistor_vavg"] = vavg
-        out["transistor_t_ready_us"] = t_ready * 1e6
-        out["transistor_cycles"] = cycles
-        out["agreement_mv"] = (out[f"vout_c{CODE_WAKE}"] - vavg) * 1e3
     return out
 
 
-def main() -> int:
+def agreement() -> dict[str, float]:
+    """Bench `model`: the model's set point at code 2.0 V against the whole macro's, READY plus the cycles that
+    the set point's window needs."""
+    env = environment()
+    out: dict[str, float] = {}
+    loop = loop_blocks(env, [CODE_WAKE], out)
+    model_vavg = set_point(loop, CODE_WAKE)
+    out["model_vavg"] = model_vavg
+    rise = wake_climb(loop)
+    trip = loop.trips[CODE_WAKE]
+    sag = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
+    step = model.transfer(trip, loop.vdd, loop.pump, loop.c_out)
+    cycle = (step / sag + 1) / model.F_CLK
+    t_stop = PD_FALL + MACRO_MARGIN * (rise.t_ready + (measure.MIN_CYCLES + 1) * cycle) + 0.2e-6
+    out["macro_tstop_us"] = t_stop * 1e6
+    run_deck("model_macro", env, [], {"tstop": t_stop})
     try:
-        figures = bench()
+        vavg, t_ready, cycles = macro_set_point(os.path.join(env["SIGNOFF_DIR"], "model_macro.raw"), loop.vdd)
+    except measure.MeasureError as err:
+        raise BenchError(f"model_macro: {err}") from err
+    out["transistor_vavg"] = vavg
+    out["transistor_t_ready_us"] = t_ready * 1e6
+    out["transistor_cycles"] = cycles
+    out["agreement_mv"] = (model_vavg - vavg) * 1e3
+    return out
+
+
+BENCHES = {"fit": fit, "agreement": agreement}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tonpump.modelbench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
     except (BenchError, measure.MeasureError, ValueError) as err:
         print(f"modelbench: error: {err}", file=sys.stderr)
         return 1
@@ -325,4 +356,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
