@@ -1,25 +1,24 @@
-mismatch: the feedback path's trip point, VOUT ramped through the set point, the comparator on clkgen's clock
+mismatch: the feedback path's trip point, VOUT ramped through the set point, the comparator on clkgen's CKC
 * Rows: vout_2v2_3sigma (vtrip, V, seeded samples at code 7), trip_codes and trip_codes_corners (trip_error_mv,
 * at TAP, mismatch off). vtrip is VOUT at the CKC rising edge that decided the first ABOVE = 1.
 .param code=7 iload=1u
 .param target={1.5 + 0.1*code}
 .csparam target={target}
 .csparam vh={vdd/2}
-* rshunt, cshunt, abstol and vntol as the whole-macro decks. reltol 5e-5: with 1e-4 two of 30 seeded samples at
-* typ and a run at slow stopped with 'Timestep too small' in clkgen (GB0, X), and at fast the first decisions,
-* 60 mV below the target, gave ABOVE = 1
+* rshunt, cshunt, abstol and vntol as the whole-macro decks. reltol 5e-5: with 1e-4 and the whole clkgen two of
+* 30 seeded samples at typ and a run at slow stopped with 'Timestep too small' in clkgen (GB0, X), and at fast
+* the first decisions, 60 mV below the target, gave ABOVE = 1
 .option method=gear reltol=5e-5 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 
 vdd vdd 0 {vdd}
 vref vref 0 0.6
-* CLK from the tile through a kit buffer, as in the whole-macro decks
-vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-vtile vtile 0 {vdd}
-xbclk clk clki vtile 0 sg13g2_buf_2
-* the macro's clkgen gives CKC, RUN high. Its own ABOVE input is held high, so that P1 and P2 stay low: the
-* comparator sees the macro's CKC edge and delay without the pump's cost
-vrun run 0 {vdd}
-xclkgen clk run vdd ckc p1 p2 vdd 0 tonpump_clkgen
+* CKC as the macro's clkgen gives it: its last stage (XD4, XD5) as drawn there, its input X falling at clkgen's
+* CKC delay for the corner (row clkgen_ckc_delay, told apart by the supply) after CLK rises at 50.5 ns and
+* precharged again as CLK falls. The whole clkgen here cost about half the run's time
+.param ckc_delay={vdd < 1.14 ? 23.8n : vdd < 1.26 ? 19.9n : 13.8n}
+vx x 0 pulse({vdd} 0 {50.25n + ckc_delay} 0.5n 0.5n {49.25n - ckc_delay} 100n)
+xd4 ckc x vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xd5 ckc x 0 0 sg13_lv_nmos w=0.3u l=0.13u
 * VOUT from the target - 60 mV to the target + 80 mV over 17.5 us: 0.8 mV a decision at the output
 vout vout 0 pwl(0 {target - 0.06} 17.5u {target + 0.08})
 * the output's load, drawn from the ramp's source: it changes nothing here, and keeps {iload} in the deck
@@ -40,13 +39,12 @@ xdac strtop vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tap reff vdd 0 tonpump_
 xcomp tap reff ckc above vdd 0 tonpump_comp
 * ABOVE's load: clkgen's latch input and the sequencer's input, with their wire (as benches/comp.sp)
 cab above 0 5f
-* defined start: the comparator's latch at ABOVE = 0 (the first decisions, 60 mV below the target, keep it),
-* clkgen's latches as ABOVE = 1 leaves them
-.ic v(xcomp.lq)=0 v(xcomp.lqb)={vdd} v(xclkgen.a)=0 v(xclkgen.b)=0
+* defined start: the comparator's latch at ABOVE = 0 (the first decisions, 60 mV below the target, keep it)
+.ic v(xcomp.lq)=0 v(xcomp.lqb)={vdd}
 
 .save v(vout) v(above) v(ckc) v(tap) v(reff)
-* steps bounded to 1 ns: unbounded, a run with mismatch off tripped 14 mV early at TAP; at 2 ns one of 30 seeded
-* samples at typ stopped with 'Timestep too small' at clkgen's GB0 on a CLK edge
+* steps bounded to 1 ns: unbounded, a run with mismatch off tripped 14 mV early at TAP; at 2 ns, with the whole
+* clkgen, one of 30 seeded samples at typ stopped with 'Timestep too small' at clkgen's GB0 on a CLK edge
 .tran 10n 17.5u 0 1n
 
 .control

@@ -6,7 +6,10 @@ from tonpump import runtimes
 
 def _run(folder, start, end, start_file="run.log.cmd", end_file="run.log"):
     os.makedirs(folder)
-    for name, t in ((start_file, start), (end_file, end)):
+    files = [(start_file, start), (end_file, end)]
+    if start_file == "run.log.cmd":
+        files.append(("run.sp", start))
+    for name, t in files:
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (t, t))
@@ -17,7 +20,11 @@ def test_sums_runs_by_bench(tmp_path):
     _run(root / "spec" / "setpoint" / "typ_code_0", 1000, 1600)
     _run(root / "spec" / "setpoint" / "fast_code_7", 1000, 1300)
     _run(root / "spec" / "pump" / "slow", 1000, 1060)
-    _run(root / "faults" / "dac_bottom_segment" / "spec" / "modelfit" / "typ", 1000, 1090)
+    # a fault's own log at its top is no run; its reruns below are
+    _run(root / "faults" / "dac_bottom_segment", 900, 1200, "run.log.cmd", "run.log")
+    os.remove(root / "faults" / "dac_bottom_segment" / "run.sp")
+    _run(root / "faults" / "dac_bottom_segment" / "run" / "spec" / "modelfit" / "typ", 1000, 1090,
+         "command.log.cmd", "command.log")
     times = runtimes.bench_times(str(root))
     assert sorted(times[("tonpump", "setpoint")]) == [300, 600]
     assert times[("tonpump", "pump")] == [60]

@@ -7,7 +7,6 @@ wall time is its CPU time. Summed by bench, in minutes, with the longest run and
 import os
 import sys
 
-STARTS = ("run.log.cmd", "command.log.cmd")
 RUN_LIMIT_MIN = 20.0       # no single run over this
 SIM_LIMIT_MIN = 150.0      # all simulation, spec and faults together
 FAULT_LIMIT_MIN = 5.0      # the faults' reruns
@@ -27,10 +26,12 @@ def bench_times(root):
     out = {}
     name = os.path.basename(os.path.normpath(root))
     for dirpath, dirs, files in os.walk(root):
-        start = next((f for f in STARTS if f in files), None)
-        if start is None:
+        if "command.log.cmd" in files:
+            start = "command.log.cmd"
+        elif "run.log.cmd" in files and "run.sp" in files:
+            start = "run.log.cmd"
+        else:
             continue
-        dirs[:] = []
         rel = os.path.relpath(dirpath, root).split(os.sep)
         # spec/BENCH/CORNER or faults/FAULT/.../BENCH/CORNER: the bench is the folder above the run's
         bench = rel[-2] if len(rel) >= 2 else rel[0]

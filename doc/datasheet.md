@@ -22,12 +22,12 @@ park switch on wake-up and raises READY once the output has settled.
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | every block, and the pump's input |
 | VSS | ground | 0 V | substrate and return |
-| CLK | input | VDD CMOS, 10 MHz, 50 % | pump and comparator clock; may run in power-down |
+| CLK | input | VDD CMOS, 10 MHz, 50 % | pump and comparator clock; must run while PD is low, may run in power-down |
 | PD | input | VDD CMOS, asynchronous | 1: power-down (output parked at VDD, pump and comparator stopped) |
 | CODE[2:0] | input | VDD CMOS, static | set point 1.5 V + 0.1 V x CODE; may change at any time, also after READY |
-| VREF | analog input | 0.6 V | the loop's reference; see its source requirement below |
+| VREF | analog input | 0.6 V | the loop's reference, decoupled inside by 10 pF; see its source requirement below |
 | VOUT | output | 1.5 to 2.2 V regulated; VDD in power-down | to the switch gates, 20 pF and 1 uA (2 uA held at slow) |
-| READY | output | VDD CMOS | 1: 32 clock cycles after the output first reached its set point, until PD |
+| READY | output | VDD CMOS | 1: 32 clock cycles after the comparator's first decision above the set point that follows one below it, until PD |
 
 VOUT is the only pin above VDD. The devices that see it are hv (the park switch, the divider's feed and the
 level shifter, all rated 3.3 V) and the pump's own diodes and capacitors, each of which sees one stage's step.

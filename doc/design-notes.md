@@ -56,6 +56,17 @@ the clkgen bench's 30 fF of loads (0.22 uA without them), and the delayed compar
 (C VDD f, about 0.5 uA), so clkgen draws 1.36 uA enabled at typ (1.10 at slow, 2.29 at fast). This is not fixed.
 The supply-current row (25 uA) and the efficiency stretch keep their margin, so only the budget's split is broken.
 
+**Channel charge of clkgen's long enable pmos (R16).** The stress bench at fast gave the lv devices 1.653 V of
+VGS and VGD, over the process specification's 1.65 V. clkgen's N2 dipped to -0.33 V and N2_B rose to 0.58 V above
+VDD every cycle: the NORs' 8 um long enable pmos (XN3, XP3) drew its ~10 fC of channel charge from the floating N1
+and N2 as it turned on, down to the junction clamp, and dumped it into N1_B and N2_B as it turned off. Its
+channel transit time (~10 ns) is also far beyond its 0.2 ns edges, outside what a quasi-static model covers: with
+the kit's NQS card on those two devices, P1 and P2 rose about 20 ns after their CLK edge at fast, against 3 ns.
+Fix: a minimum pmos with 150 um of rhigh (~480 kOhm) between it and N1 or N2. The dead time is 3.4 to 3.8 ns at
+the three corners (clkgen bench), phi_overlap 5.1 / 4.0 / 6.2 % (typ / slow / fast), N1 and N2 stay above
+-0.016 V, and the stress bench's lv VGS falls to 1.47 V; clkgen draws 0.34 uA more at fast when enabled every
+cycle. More capacitance on N1 and N2 did not help (2 fF: still -0.33 V, dead time 4.4 ns).
+
 ## Divider (dac)
 
 **String resistance (R13).** The string read 4.82 MOhm instead of 4.4. The kit's rhigh subcircuit passes
@@ -130,6 +141,15 @@ the same copy gives +0.17 mV at slow (the +8.3 mV became +1.7 mV), with +0.17 mV
 ThickGateOx needs 0.62 um of NWell and 0.27 um of ThickGateOx round its Activ, where the PCell draws 0.24 um
 (NW.e1, TGO.a). A lone 1 x 1 Metal1 to Metal3 via stack is under the Metal1 and Metal2 minimum area (M1.d, M2.d),
 and the ptap ring's pieces leave a Metal1 notch at the corners (M1.b). The layout script mends each.
+
+**hv devices below their qualified length (R16).** MPARK and MFEED, hv PMOS whose VGS reaches VOUT, were drawn
+0.4 um long, below the 0.5 um at which the process specification (section 2.5) rates hv PMOS for 3.3 V, and the
+shifter's MN1 and MN2, whose drains reach VOUT, 0.45 um against 0.6 um for hv NMOS (section 2.4). Fix: MPARK
+16/0.5 um (two 8 um fingers, so pumpsub's emitter area is unchanged), MFEED 5/0.5 um, MN1 and MN2 2.6/0.6 um. The
+park block still passes its configuration: t_park 0.44 / 0.65 / 0.35 us (typ / slow / fast, was 0.34 / 0.50 /
+0.26), VOUT parked within 1.8 mV of VDD at 1 uA, the feed 1.5 to 2.8 kOhm. The hv model cards carry VDB_MAX =
+VSB_MAX = 1.6 V under SWSOA, which disagrees with the specification's 12 V junction breakdown, so ngspice's SOA
+warnings are no rating check; the stress bench is.
 
 **Power-up with PD high (R10).** The review expected MPARK's drain junction to carry C dV/dt (132 uA) while VDD
 ramps, but in `make powerup` MPARK's channel charges VOUT. PG stays below 67 mV, VOUT lags VDD by about the hv
@@ -223,16 +243,17 @@ cshunt 3 fF or gmin 1e-11 each let a 2 us cut finish, and every whole-macro deck
 five orders under the currents judged). The deck later stopped again at a pnpMPA (0.57 us at slow, 9.37 us at
 typ), and a 1 ns step bound ends both.
 
-**Step bound in the setpoint and wakeup decks.** The setpoint run at slow, code 2.2 V, 2 uA stopped with 'Timestep
-too small' at 4.17 us at pumpsub's pnpMPA, 24.5 ns after a CLK rise as the comparator clock rose, and a longer run
-at typ, code 1.5 V, stopped at the same device at 37.07 us. More Newton iterations and the Sparse solver stopped
-there too. On a 6 us cut a 2 ns step bound, a 1 ns one, cshunt 3 fF and reltol 5e-5 each ran through, and we took
-the 2 ns bound (8 % more time a microsecond, no added capacitance) in both decks.
-
-**reltol in the setpoint deck.** With the 2 ns bound, the setpoint runs at typ and slow, code 1.5 V, stopped at a
-pumpsub pnpMPA during wake-up (8.07 and 6.67 us). Cut to 10 us, both ran through with reltol 5e-5 (vout_at_ready
-1.5076 / 1.5096 V) and with cshunt 3 fF (1.5068 / 1.5047 V). The deck runs at reltol 5e-5, a tighter tolerance
-with no added capacitance, for about a quarter more time a microsecond.
+**Step bound and tolerance in the setpoint and wakeup decks.** The setpoint run at slow, code 2.2 V, 2 uA stopped
+with 'Timestep too small' at pumpsub's pnpMPA 24.5 ns after a CLK rise, as the comparator's clock rose, and with a
+2 ns bound at reltol 1e-4 the runs at typ and slow, code 1.5 V, stopped at the same device. For a while the setpoint
+deck ran at reltol 5e-5, which costs about a third more time a microsecond than 1e-4. At 1e-4 with the 2 ns bound
+the wakeup run at slow stopped again at the comparator's clock edge (8.77 us, and 14.17 us after clkgen's change),
+while the same run with a 1 ns bound, or with 2 fF of wire load on each of the comparator's and clkgen's inner
+nets, ran through in about the same time (458 and 465 s). Both decks now run at reltol 1e-4 with a 1 ns bound.
+cshunt 3 fF also let it finish, but it is not the way. On the tracking divider it raised TAP's lag in the climb
+and the wake-up peak at fast, code 1.5 V, by 29 mV (1.5668 to 1.5953 V, over the 1.575 V row), where the divider
+with the tap-7 replica did not move (1.5375 / 1.5371 V). The comparator and clkgen schematics still carry no wire
+loads of their own.
 
 **Time steps in the mismatch deck.** Seeded samples at typ stopped with 'Timestep too small' on a comparator clock
 edge, one at the dac's tap 7 and two (seeds 13 and 16) at STRTOP or the shifter's PG. For the first, rshunt 1e12
@@ -241,13 +262,15 @@ or cshunt 1 fF each let it finish, and the deck has both, as the whole-macro dec
 finish with trips within 3 mV of each other at the output, and we took the 2 ns bound.
 
 **Whole-macro run cost.** With XSPICE devices (d_cosim) present ngspice sets trtol to 1, and the macro takes about
-40 time points a CLK cycle when idle and 80 a pump cycle, at about 5 ms each, nearly all of it device evaluation.
-The sequencer's ~670 cell transistors cost about 22 ms a point, so in the macro run they made the code 2.0 V
-setpoint run about five times longer. The cells now run alone in a second circuit of the setpoint deck, on the
-macro's CLK, PD, CODE and ABOVE, to 2 us after their own READY, since they change nothing the loop sees. Looser
-solver settings are not the way. `set xtrtol=7` halved the time points, but four of six runs stopped with
-'Timestep too small' at the comparator clock's edge, and reltol 3e-4 stopped too (setpoint, typ, code 7, at
-25.4 us).
+400 time points a CLK cycle when idle and 800 a pump cycle, each edge (CLK's two, the comparator's clock) resolved
+in 100 to 140 steps of about 20 ps, at about 5 ms a point, nearly all of it device evaluation. The sequencer's
+~670 cell transistors cost about 22 ms a point, so in the macro run they made the code 2.0 V setpoint run about
+five times longer. The cells now run alone in a second circuit of the setpoint deck, on the macro's CLK, PD, CODE
+and ABOVE, to 2 us after their own READY, since they change nothing the loop sees (at trap, reltol 1e-3 about
+4 CPU-minutes; at gear, reltol 1e-3 the run stopped at the CLK buffer's inner node). Looser solver settings for the
+macro are not the way. `set xtrtol=7` halved the time points, but four of six runs stopped with 'Timestep too
+small' at the comparator clock's edge, xtrtol 3 with cshunt 3 fF stopped the setpoint run at typ, code 2.2 V, at a
+pnpMPA (18.47 us), and reltol 3e-4 stopped too (setpoint, typ, code 7, at 25.4 us).
 
 **Setpoint run length.** At fast, code 1.5 V, a 60 us run held fewer whole regulation cycles after READY than the
 measure needs, while other runs held up to 52, and the run at slow, code 2.2 V, 2 uA, with the cells, had not
