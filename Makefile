@@ -1,14 +1,4 @@
-# tonpump: build the sequencer's views, run the macro, run the tests.
-#
-#   make run    simulate the macro at typical (the wakeup deck, code 2.0 V) and plot VOUT from PD falling:
-#               build/run/vout.png
-#   make test   pytest, then every configuration in signoff/ run whole, then the pending list and the missed
-#               test cases
-#   make layout the drawn core (layout/tonpump_layout.py): build/layout/CELL.gds
-#   make handover powerup crossings pdentry r11 vref   the long sweeps outside CI (sweeps/*.toml), results in
-#               build/sweeps/ and recorded in doc/sweeps.md
-#
-# PDK_ROOT comes from the environment (/opt/pdk on the project's machines).
+# tonpump: build the sequencer's views and the drawn core, run the macro, run the tests and the sweeps
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk

@@ -61,10 +61,10 @@ Atrg_out [d_q0 d_q1 d_q2] [q0 q1 q2] trg_d2a
 Bpd pd 0 V = max(v(pd0), {sel0}*v(q0) + {sel1}*v(q1) + {sel2}*v(q2))
 
 * abstol 100 pA, vntol 10 uV: with the default 1 pA the pnpMPA of pumpsub stopped runs with "Timestep too small".
-* cshunt 1 fF from every node to ground, as the setpoint deck: without it this deck stopped with "Timestep too
+* cshunt 1 fF from every node to ground and the 1 ns step bound, as the setpoint deck: without cshunt this deck stopped with "Timestep too
 * small" at 7.5 us, typ, as CLK fell through the bridges' threshold (0.69 V at the last point)
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
-.tran 5n 22u
+.tran 5n 22u 0 1n
 .control
 save v(vout) v(vdd) v(clk) v(pd) v(ready) v(xdut.phi1) v(xdut.phi2) v(xdut.above) v(xdut.tap) v(xdut.reff)
 + v(xdut.strtop) v(xdut.xdac.t0) v(xdut.xdac.t1) v(xdut.xdac.t2) v(xdut.xdac.t3) v(xdut.xdac.t4)

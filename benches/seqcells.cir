@@ -7,19 +7,19 @@ tonpump setpoint, second circuit: the sequencer's standard cells alone, on the m
 .include tonpump_seq_cells.spice
 
 Vdd vdd 0 {vdd}
-Vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Vpd pdi 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
-* the tile's drivers, as in the macro run
-Vtile vtile 0 {vdd}
-Xbclk clk clki vtile 0 sg13g2_buf_2
-Xbpd pd pdi vtile 0 sg13g2_buf_2
-Xbc2 code2 code2i vtile 0 sg13g2_buf_2
-Xbc1 code1 code1i vtile 0 sg13g2_buf_2
-Xbc0 code0 code0i vtile 0 sg13g2_buf_2
-Vcode2 code2i 0 {vdd*floor(code/4)}
-Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
+* CLK, PD and CODE as the macro run's sources, through 1 kOhm (a tile buffer's output) in place of the kit
+* buffers: at reltol 1e-3 the buffers' inner nodes stopped runs with 'Timestep too small' (gear, and trap)
+Vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Vcode2 code2s 0 {vdd*floor(code/4)}
+Vcode1 code1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode0 code0s 0 {vdd*(code - 2*floor(code/2))}
+Rclk clks clk 1k
+Rpd pds pd 1k
+Rcode2 code2s code2 1k
+Rcode1 code1s code1 1k
+Rcode0 code0s code0 1k
 
 * ABOVE as the comparator's latch drove it in the macro run
 Aabove %vd([above 0]) above_wave
@@ -31,7 +31,6 @@ Xseqcells clk pd above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel
 + c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
 Vi_seq vdd vdd_seq 0
 
-* looser than the macro's: the figure is a mean over a microsecond of leakage. Gear at 1e-3 stopped with
-* 'Timestep too small' at the CLK buffer's inner node
-.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 cshunt=1e-15
+* looser than the macro's: the figure is a mean over a microsecond of leakage
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 .end

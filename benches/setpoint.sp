@@ -4,11 +4,11 @@ tonpump setpoint: the whole macro regulating from PD falling, then the sequencer
 *
 * Run length: READY plus 8 regulation cycles (the measure's 6, one before the first starts, one spare).
 * READY / longest regulation cycle in us, by corner (told apart by its supply) and code:
-*   slow, 1.08 V:  1.5 V  7.55 / 1.1   2.2 V 13.75 / 0.7   2.2 V at 2 uA 14.65 / 0.5
+*   slow, 1.08 V:  1.5 V  7.55 / 1.1   2.2 V 13.75 / 0.7   2.2 V at 2 uA 14.55 / 0.45
 *   typ, 1.2 V:    1.5 V  6.05 / 1.9   2.2 V  9.75 / 1.4   2.0 V  8.55 / 1.5
 *   fast, 1.32 V:  1.5 V  5.05 / 2.9   2.2 V  7.75 / 2.2
 .param code=5 iload=1u
-.param tstop={vdd < 1.14 ? (code < 4 ? 17u : 21u) : vdd < 1.26 ? (code < 4 ? 22.5u : 22u) : (code < 4 ? 29u : 26u)}
+.param tstop={vdd < 1.14 ? (code < 4 ? 17u : (iload > 1.5u ? 18.5u : 21u)) : vdd < 1.26 ? (code < 4 ? 22.5u : 22u) : (code < 4 ? 29u : 26u)}
 .include $ROOT/ip/tonpump.spice
 * subcircuit definitions only, for the second circuit below
 .include $ROOT/build/rtl/tonpump_seq_cells.spice
@@ -18,13 +18,13 @@ Vdd vdd 0 {vdd}
 Vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Vpd pdi 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
-* the tile's drivers: CLK, PD and CODE through kit buffers on the tile's own supply
+* the tile's drivers: CLK and PD through kit buffers on the tile's own supply, the static CODE through 1 kOhm
 Vtile vtile 0 {vdd}
 Xbclk clk clki vtile 0 sg13g2_buf_2
 Xbpd pd pdi vtile 0 sg13g2_buf_2
-Xbc2 code2 code2i vtile 0 sg13g2_buf_2
-Xbc1 code1 code1i vtile 0 sg13g2_buf_2
-Xbc0 code0 code0i vtile 0 sg13g2_buf_2
+Rc2 code2i code2 1k
+Rc1 code1i code1 1k
+Rc0 code0i code0 1k
 Vcode2 code2i 0 {vdd*floor(code/4)}
 Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}

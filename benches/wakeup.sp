@@ -11,13 +11,13 @@ Vdd vdd 0 {vdd}
 * 10 MHz, 50 %, 1 ns edges; PD high from t = 0 (every latch starts cleared), falling at 1 us
 Vclk clki 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Vpd pdi 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-* the tile's drivers: CLK, PD and CODE through kit buffers on the tile's own supply
+* the tile's drivers: CLK and PD through kit buffers on the tile's own supply, the static CODE through 1 kOhm
 Vtile vtile 0 {vdd}
 Xbclk clk clki vtile 0 sg13g2_buf_2
 Xbpd pd pdi vtile 0 sg13g2_buf_2
-Xbc2 code2 code2i vtile 0 sg13g2_buf_2
-Xbc1 code1 code1i vtile 0 sg13g2_buf_2
-Xbc0 code0 code0i vtile 0 sg13g2_buf_2
+Rc2 code2i code2 1k
+Rc1 code1i code1 1k
+Rc0 code0i code0 1k
 * VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
 Vref vrefs 0 0.6
 Rref vrefs vref 10k

@@ -136,3 +136,59 @@ run that made it; "CI" is the clean-clone ``.ci/run`` named in the README's resu
        the gated clock has stopped, changes CODE to 7, checks SEL follows: passes in CI's pytest. cocotb case
        ``code_change_after_ready`` in ``benches/seq_tb.py``, on the RTL (bench sequencer, row sequencer_rtl) and on
        the stock flow's netlist with the kit's cell models (bench seqflow, row sequencer_gates): passes in CI, 0 of 7 cases failing on each.
+   * - R14
+     - REFF's replica was tapped at tap 7 only, so the comparator's kick was not common-mode at the middle codes:
+       -5.73 mV at TAP at code 3 (typ), -1.6 to -5.7 mV at codes 1 to 5.
+     - medium
+     - The replica string with its own one-hot mux, switched by the same SEL lines and the mux's complements; the
+       string is one subcircuit (``tonpump_dac_string``) instanced twice, main and replica.
+     - ``benches/mismatch.sp`` with mismatch off, rows trip_codes (every code, typ) and trip_codes_corners (codes
+       0, 3 and 7 at slow and fast), within 2 mV. CI: @TRIP@.
+   * - R15
+     - The trip decks decided at CLK rising, where the macro decides 14 to 24 ns later; the delay after the reset
+       kick decides how much of the kick is left (code 3, typ: -5.73 mV at CLK rising, -1.20 mV 20 ns later).
+     - medium
+     - The mismatch deck clocks the comparator from clkgen's last stage at clkgen's CKC delay for the corner (row
+       clkgen_ckc_delay); the model's trip deck from a whole clkgen with its ABOVE held high.
+     - Rows trip_codes, trip_codes_corners, vout_2v2_3sigma and model_agreement rerun on those decks. CI: @R15@.
+   * - R16
+     - Device voltages were never checked against the process specification's ratings; MPARK and MFEED, hv PMOS
+       whose VGS reaches VOUT, were 0.4 um long, under the 0.5 um qualified for 3.3 V.
+     - high
+     - MPARK 16/0.5 um, MFEED 5/0.5 um, the shifter's MN1 and MN2 2.6/0.6 um; a stress bench. It found lv VGS
+       1.653 V in clkgen (the 8 um enable pmos's channel charge), mended by an rhigh pull-up (design notes).
+     - ``benches/stress.sp`` (bench stress, fast, code 2.2 V, a wake-up and PD rising 2.25 us after READY), rows
+       stress_lv_vgs, _vgd, _vds, stress_hv_vgs, _vgd, _vds and stress_diode_reverse. CI: @STRESS@.
+       signoff/tonpump_park.toml: @PARK@.
+   * - R17
+     - READY could rise with VREF missing (the first counted decision ABOVE = 1 with VOUT at VDD), and stays high
+       when CLK stops after READY.
+     - medium
+     - READY counts from the first ABOVE after a counted decision below the set point (the decision counter's
+       spare state, no flop added); the datasheet says that CLK must run while PD is low.
+     - cocotb cases ``missing_reference`` and ``above_after_below`` on the RTL (row sequencer_rtl) and the flow's
+       netlist (row sequencer_gates). CI: @SEQ@. ``make clkstop`` (doc/sweeps.md): @CLKSTOP@.
+   * - R18
+     - VREF took the replica's kick: 17.5 mV spikes through 10 kOhm, +4.6 to +6.0 mV of trip error through
+       100 kOhm.
+     - medium
+     - 10 pF of cap_cmim (two 5 pF units) from VREF to VSS in the dac.
+     - ``make vref`` (doc/sweeps.md): @VREF@.
+   * - R19
+     - The model_agreement row accepted any negative error.
+     - medium
+     - min = -20 mV in the locked limits.
+     - Row model_agreement prints both bounds, stretch row model_agreement_5mv. CI: @AGREE@.
+   * - R20
+     - CI could not close on 2 cores: 220 CPU-minutes of simulation, one run of 47 minutes, faults of 9.6 minutes.
+     - high
+     - The sequencer's cells in a second circuit of the setpoint deck; windows of READY plus 8 regulation cycles;
+       the wakeup deck to its final value's 10 us; the model's fits apart from its whole-macro run; the mismatch
+       deck on clkgen's last stage and stopped at its decision.
+     - ``tonpump/runtimes.py``, printed by ``make test``. CI: @TIME@. Not run on 2 cores.
+   * - R23
+     - The integrated clock gate would cost power-down current and is dont_use; the plain gate's enable was untimed.
+     - medium
+     - The root gate stays a kit nand3; the enable flop to the gate's pin bounded in the SDC (max half a cycle, min
+       0) and reported by the flow.
+     - Row sequencer_gate_enable (seqflow). CI: @GATE@.

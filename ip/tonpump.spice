@@ -1,21 +1,10 @@
-* tonpump: regulated five-stage Dickson charge pump, the whole macro (the top; not a listed cell).
-*
-* Decks .include this file (and, for the sequencer's cells, build/rtl/tonpump_seq_cells.spice, made by
-* `make rtl`); signoff supplies the leaves (schematics, or extracted once drawn) and the kit's standard cells.
-*
-* The loop: the comparator compares the divided output TAP with REFF (VREF through a replica of the tap's
-* source) at each rising CKC edge; clkgen takes EN = RUN and not ABOVE at the falling CLK edge and, if set, gives
-* one pump cycle (P1 in that CLK-low half, P2 in the next CLK-high half). The sequencer (d_cosim, Icarus) parks
-* the output in PD, releases PARK and RUN together after PD falls, and raises READY 32 cycles after the first
-* ABOVE. d_cosim draws nothing from VDD: the setpoint and powerdown decks add the sequencer's standard cells as
-* transistors on the measured VDD, fed from CLK, PD, CODE and the inner net ABOVE, outputs unloaded (R1).
-*
-* Each block takes VDD through a zero-volt current probe (VI_*), for the per-block supply currents of R6.
-* Ports as the plan's table: VDD VSS CLK VREF PD CODE2 CODE1 CODE0 VOUT READY.
+* tonpump: regulated five-stage Dickson charge pump, the whole macro (the top; decks include it)
 
 .subckt tonpump VDD VSS CLK VREF PD CODE2 CODE1 CODE0 VOUT READY
 
-* ---- the sequencer: RTL through d_cosim, bridged at {vdd}; 1 ns bridge delays and edges, set here (short ones crowded the analog steps at CLK edges) ----
+* ---- the sequencer: RTL through d_cosim, bridged at {vdd} ----
+* 1 ns bridge delays and edges: shorter ones crowded the analog steps at CLK edges. d_cosim draws nothing from
+* VDD, so the setpoint and powerdown decks run the sequencer's standard cells as transistors on the same inputs
 .model seq_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 .model seq_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
 + t_rise=1n t_fall=1n
@@ -26,7 +15,7 @@ Aseq [d_clk d_pd d_above d_code2 d_code1 d_code0]
 Aseq_out [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready]
 + [PARK RUN SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 READY] seq_d2a
 
-* ---- clock generation and drivers ----
+* ---- clock generation and drivers (each block's VDD through a zero-volt probe, VI_*) ----
 Xclkgen CLK RUN ABOVE CKC P1 P2 VDD_CLKGEN VSS tonpump_clkgen
 VI_clkgen VDD VDD_CLKGEN 0
 Xclkdrv P1 P2 PHI1 PHI2 VDD_CLKDRV VSS tonpump_clkdrv

@@ -1,26 +1,4 @@
-"""tonpump's measurements: the set-point extractor, ripple measure, wake-up timer and worst-corner pick.
-
-Product code. The transistor decks write a raw file of the few vectors they need (BENCH.raw in the run folder,
-named vout, clk, phi1, ready, pd, ivdd = the current drawn from VDD, iload = the load current); signoff's `post`
-runs `python3 -m tonpump.measure BENCH`, which reads it and prints figures as `name = number` in each row's unit.
-The definitions are the plan's ("Measurements" in the architecture):
-
-- Regulation cycle: from the first PHI1 rising edge of one burst to the first of the next; a burst is a run of
-  pump cycles with no idle CLK cycle between them. While the pump runs without a break, each CLK cycle is one.
-- Cycle-averaged output: the time-mean of VOUT over one such cycle.
-- Set point `vavg`: the time-mean of VOUT over whole regulation cycles in a window after settling. The window
-  must hold at least 10 cycles and its two halves must agree within 2 mV, or the run fails: each half is taken
-  as the median of its cycle-averaged values, so that a settled loop that mixes two cycle patterns (a burst of
-  two pump cycles, now and then one of a single cycle) is not read as a drift, while a drift still is.
-- Ripple `ripple_pp`: max minus min of VOUT over the same whole cycles.
-- Supply current `idd`: the time-mean of the VDD current over the same cycles; `efficiency`: mean(VOUT x I_load)
-  over mean(VDD x I_VDD), in %.
-- Wake-up `t_wake`: from PD falling to the start of the first cycle after which every cycle-averaged value lies
-  within 2 % of the final value (the mean of the last 10 us).
-
-A missing node, a truncated or unreadable raw file, or a window with too few cycles raises MeasureError, and the
-command exits non-zero: never a zero.
-"""
+"""tonpump's measurements: set point, ripple, supply current and wake-up from a deck's raw file."""
 
 from __future__ import annotations
 

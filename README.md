@@ -154,20 +154,21 @@ built yet is on `signoff/pending`.
 
 On a fresh machine with the kit under $PDK_ROOT and the tools below on PATH:
 
-    make run     # draws the core, simulates the macro at typical, code 2.0 V, and writes a plot of VOUT from
-                 # PD falling (build/run/vout.png)
+    make run     # draws the core and simulates the macro from PD falling at typical, code 2.0 V, to about
+                 # 2 us after READY (about 4 minutes on one core); plot of VOUT in build/run/vout.png
     make test    # pytest, the layout, `signoff run` on every configuration in signoff/ (the macro, and the
                  # pump, clkdrv and park blocks drawn), the run time of each bench, signoff/pending and the
                  # missed test cases
 
 Both install the Python packages the project imports (numpy, matplotlib, pytest, cocotb, and klayout for the
-layout script when the Python given as PYTHON_EXE has none) from PyPI when they are missing. `.ci/run` installs them too
-and runs `make test`. `make layout` draws the GDS alone (build/layout), `make layout-png` the PNGs in doc/.
-The sweeps too long for CI are make targets with their own configurations in `sweeps/`, their results in
-`doc/sweeps.md`: `make crossings` (each block's shortest bench at the crossings beyond the three corners),
-`make pdentry` (PD rising while regulating), `make handover` (the comparator's trip with the drivers switching
-and planted coupling), `make powerup` (VDD ramped with PD high), `make r11` (the mismatch spread decomposed),
-`make vref` (the trip point against VREF's source impedance).
+layout script when the Python given as PYTHON_EXE has none) from PyPI when they are missing. `.ci/run` installs
+them too, runs `make test` and prints its own wall time. `make layout` draws the GDS alone (build/layout), `make
+layout-png` the PNGs in doc/. The sweeps too long for CI are make targets with their own configurations in
+`sweeps/`, their results in `doc/sweeps.md`: `make crossings` (each block's shortest bench at the crossings
+beyond the three corners), `make pdentry` (PD rising while regulating), `make handover` (the comparator's trip
+with the drivers switching and planted coupling), `make powerup` (VDD ramped with PD high), `make r11` (the
+mismatch spread decomposed), `make vref` (the trip point against VREF's source impedance), `make clkstop` (CLK
+held low or high after READY).
 
 ## Tools the project needs
 
