@@ -5,7 +5,8 @@ supply it makes a boosted gate voltage of 1.5 to 2.2 V, in eight 0.1 V codes, fo
 accelerator tile, at under 25 uA while regulating and under 1 uA in power-down. Regulation is by skipping: a
 clocked StrongARM comparator lets a five-stage pump run only in the cycles after it has found the divided output
 below the 0.6 V reference. A SystemVerilog sequencer, acting in the transistor decks through ngspice's d_cosim,
-parks the output in power-down and raises READY 32 cycles after the output first reaches its set point.
+parks the output in power-down and raises READY 32 cycles after the comparator first finds the output above its
+set point, once it has found it below.
 
 Every block is a hand-written transistor circuit. The pump, its clock drivers and the park switch with its level
 shifter are drawn by one klayout.db script on the kit's PCells (`layout/tonpump_layout.py`), clean in DRC, matched
@@ -30,8 +31,8 @@ stock OpenROAD flow. The datasheet is `doc/datasheet.md`. What is not met or not
              │                 └──────────────────┘                                 │
              │                 ┌──────────────────┐  STRTOP  ┌──────────────────┐   │
              │     VREF 0.6 V ►│ dac  rhigh 4.4 M ├◄─────────┤ park  hv PMOS    │◄──┤
-             │                 │ 8-tap mux, REFF  │          │ VDD→VOUT, feed   │   │
-             │                 │ replica          │          │ VOUT→STRTOP, hv  │   │
+             │       (10 pF)   │ 8-tap mux, REFF  │          │ VDD→VOUT, feed   │   │
+             │                 │ replica + mux    │          │ VOUT→STRTOP, hv  │   │
              │                 └──────────────────┘          │ shifter on VOUT  │   │
              │                         ▲ SEL[7:0]            └──────────────────┘   │
              │                         │                          ▲ PARK            │

@@ -33,23 +33,29 @@ VOUT is the only pin above VDD. The devices that see it are hv (the park switch,
 level shifter, all rated 3.3 V) and the pump's own diodes and capacitors, each of which sees one stage's step.
 With the loop open (the comparator held low) the pump would rise toward its open-circuit voltage, 6.25 V at fast (the model bench's fit of the extracted pump, 4.15 V at slow); the park switch, feed and shifter are rated for 3.3 V, so the loop must not be opened in use.
 
+### CLK
+
+CLK must run while PD is low. If it stops after READY, held low or high, the pump stops with PHI1 and PHI2 both
+low and VOUT falls on its load, about 15 mV/us at typical, code 2.2 V, 1 uA and 20 pF: it leaves the -4 % band
+about 6 us after the last CLK edge, while READY stays high, since only PD clears READY. Raise PD before stopping
+CLK. (`make clkstop`, @CLKSTOP_RUN@; doc/sweeps.md.)
+
 ### VREF's source
 
-The comparator's kick and the REFF replica string draw charge from VREF at every decision. The mean current is
-small (under 1 nA), but the pin moves transiently at each decision and the trip point follows if the source
-cannot restore it within the cycle. VREF must come from a source of at most 10 kOhm, or be decoupled by at least
-10 pF at the pin for a source of up to 100 kOhm. Every whole-macro bench feeds VREF through 10 kOhm.
+The comparator's kick and the REFF replica string draw charge from VREF at every decision, under 0.1 fC a
+decision. The macro decouples VREF with 10 pF of MIM inside, which takes the kick, so the pin needs no outside
+decoupling: a source of up to 1 MOhm keeps the trip error at TAP within +0.58 to +1.49 mV (the comparator's budget
+is 2 mV), and the pin moves by at most 1.22 mV. Every whole-macro bench feeds VREF through 10 kOhm.
 
-| source | decoupling | trip error at TAP, codes 1.5 / 2.2 V | VREF's largest excursion |
-|---|---|---|---|
-| ideal (1 ohm) | none | +0.48 / +0.55 mV | 0.003 mV |
-| 10 kOhm | none | +0.48 / +0.55 mV | 17.5 mV |
-| 100 kOhm | none | **+4.64 / +4.91 mV** | 31.9 mV |
-| 10 kOhm | 10 pF | +0.80 / +0.98 mV | 0.64 mV |
-| 100 kOhm | 10 pF | +0.80 / +0.98 mV | 0.98 mV |
+| source | trip error at TAP, codes 1.5 and 2.2 V, typ / slow / fast | VREF's largest excursion |
+|---|---|---|
+| 1 ohm | +0.58 to +1.19 mV | 0.005 mV |
+| 10 kOhm | +0.81 to +1.49 mV | 0.65 to 0.88 mV |
+| 100 kOhm | +0.81 to +1.49 mV | 0.90 to 1.14 mV |
+| 1 MOhm | +0.58 to +1.19 mV | 1.05 to 1.22 mV |
 
-Run: `signoff sim sweeps/vref.toml vref --corner typ` over the points above (`benches/vref.sp`, the mismatch
-deck's loop with mismatch off, schematic), typical corner. At slow and fast (`--corner slow,fast`, 10 and 100 kOhm, with and without 10 pF) 10 kOhm alone gives +0.48 to +0.98 mV and 100 kOhm alone +5.28 to +6.00 mV, and 10 pF holds both within +0.98 mV. The comparator's budget at TAP is 2 mV.
+Run: `make vref` (`signoff run sweeps/vref.toml`, `benches/vref.sp`: the mismatch deck's loop with mismatch off,
+schematics, codes 1.5 and 2.2 V at the three corners, 24 points), on the tree of commit 22f0c88: SIGNOFF PASS.
 
 ## Operating conditions
 
@@ -97,8 +103,27 @@ their parasitics, is 100.2 / 92.2 / 108.2 pF. The model's set point is the divid
 with the comparator's error at TAP (a trip run on a ramp falling at the load's droop rate), plus half a transfer
 less half a cycle's droop; the ripple is one transfer plus one cycle's droop; the wake-up is the Dickson charge
 equation integrated cycle by cycle from VDD, after the synchroniser, with the divider's lag in the climb. The
-model's trip runs clock the comparator with an ideal 1 ns edge where the macro has clkgen's slower, delayed CKC,
-which is most of its -8 mV against the transistors (design notes).
+model's trip runs clock the comparator from a clkgen, at the macro's own CKC delay after CLK rising; with them the
+model agrees with the transistors within @AGREE@ mV at code 2.0 V (an ideal clock at CLK rising left it 8 mV low,
+design notes).
+
+### Device ratings
+
+Every device of the macro stays within the SG13G2 Process Specification's ratings (sections 2.1 to 2.5) over a
+wake-up at code 2.2 V and PD rising 2.25 us after READY, at fast, where the supply, the pump and the overshoot are
+largest (the stress bench, `benches/stress.sp`, the whole macro with the drawn blocks extracted; the sequencer's
+cells, on VDD only, are left out):
+
+| device class | figure | rating | largest |
+|---|---|---|---|
+| lv MOS (159) | VGS / VGD | 1.65 V | @LVGS@ / @LVGD@ V |
+| lv MOS | VDS | BVDSS 2.0 V | @LVDS@ V |
+| hv MOS (6: MPARK, MFEED, the shifter) | VGS / VGD | 3.3 V at L >= 0.5 um (PMOS), 0.6 um (NMOS) | @HVGS@ / @HVGD@ V |
+| hv MOS | VDS | BVDSS 5.3 V | @HVDS@ V |
+| pump diodes | reverse bias | 1.65 V | @VREV@ V |
+
+The hv model cards carry VDB_MAX = 1.6 V under SWSOA, which disagrees with the specification's 12 V junction
+breakdown, so ngspice's SOA warnings are not this check.
 
 ### Set point against code
 
@@ -132,7 +157,8 @@ first decision above the set point, and READY follows 32 cycles later.
 The loop is a clocked on/off loop. It has no linear amplifier and no self-biased block, so no phase margin
 applies: its behaviour is a limit cycle. Each burst, at 1 uA a single pump cycle, lifts the output by one transfer,
 (Voc - VOUT)(C + Cs)/N onto the output's 100 pF, and the load then discharges it until the next decision finds
-it low. The comparator decides on the rising CLK edge and the pump acts in the following cycle, so the output
+it low. The comparator decides on CKC, about 20 ns after the rising CLK edge, and the pump acts in the following
+CLK-low half, so the output
 overshoots the trip point by at most one transfer. The ripple is this sawtooth, and the cycle-averaged output
 sits about half a transfer above the trip point.
 
@@ -142,10 +168,11 @@ sits about half a transfer above the trip point.
 
 Thirty seeded samples of the comparator and divider (with the park block's feed) at typ, code 2.2 V: the output
 at the comparator's first decision above the set point. The samples' mean +-3 sigma is the row vout_2v2_3sigma in the
-table above (sigma 13.2 mV at the output). The model applies the kit's mismatch coefficients to the comparator's
-pairs (4.31 mV one sigma at TAP at typ, against 4.35 mV sampled by the comparator's own bench) and to the string's
-segments, and adds the noise estimate: 17.5 mV one sigma at the output at typ, so its 3-sigma band is wider than
-the samples' and on the safe side.
+table above (sigma @MMSIG@ mV at the output). The comparator is clocked from clkgen's last stage at the macro's CKC
+delay. The model applies the kit's mismatch coefficients to the comparator's pairs (4.31 mV one sigma at TAP at
+typ, against 4.42 mV sampled by the comparator's own bench, both over the plan's 4 mV budget for the comparator
+alone; in the loop the spread at TAP is 3.0 to 3.5 mV, doc/sweeps.md) and to the string's segments, and adds the
+noise estimate, so its 3-sigma band is wider than the samples' and on the safe side.
 
 ![Set point spread](ds_mismatch.png)
 
@@ -153,8 +180,10 @@ the samples' and on the safe side.
 
 ![Supply current by block](ds_idd.png)
 
-The sequencer's cells are the stock flow's netlist as transistors; in power-down they draw 0.51 of the
-0.630 uA at fast, 85 C (the powerdown bench), with their clock gated off at its root.
+The supply current is the mean over the set-point window, the whole regulation cycles after READY, of the macro
+run's VDD current, plus the sequencer's cells from their own run on the same CLK, PD, CODE and ABOVE, once their
+clock is gated (@CELLS@ uA at typ). In power-down the cells draw @CELLSPD@ of the @IDDPD@ uA at fast, 85 C (the powerdown
+bench, the cells in the macro run), with their clock gated off at its root.
 
 The clock drivers dominate: they charge the flying capacitors' bottom plates and the pump's input every cycle
 that the pump runs.
@@ -193,16 +222,18 @@ routed by the stock flow (`flow/`) in a 160 um square block.
 | event | response | figure |
 |---|---|---|
 | PD rises | PARK = 1, RUN = 0 and READY = 0 at once, without a clock; the sequencer's clock stops | combinational |
-| PD rises | VOUT parked within 10 mV of VDD | 0.337 / 0.502 / 0.259 us (typ / slow / fast) |
+| PD rises | VOUT parked within 20 mV of VDD (from 2.3 V, 100 pF, 1 uA; the park block's bench) | @PARK@ us (typ / slow / fast) |
 | PD falls | PARK = 0 and RUN = 1 after two rising CLK edges (reset synchroniser) | 2 cycles |
 | RUN rises | the comparator's first two decisions are ignored | 2 cycles |
-| first ABOVE counted | READY = 1 exactly 32 rising CLK edges after the edge that takes it; the sequencer's clock then stops | 32 cycles |
-| PD falls | READY rises, code 2.0 V (wakeup bench) | 8.55 / 11.55 / 6.85 us (typ / slow / fast) |
+| a counted decision below the set point, then the first above it | READY = 1 exactly 32 rising CLK edges after the edge that takes the one above; the sequencer's clock then stops | 32 cycles |
+| every counted decision above the set point (VREF missing) | READY stays low | |
+| PD falls | READY rises, code 2.0 V (wakeup bench, from PD falling) | @READY@ us (typ / slow / fast) |
 | CODE changes | SEL follows at once, also after READY | combinational |
 
-0.337 / 0.502 / 0.259 us (typ / slow / fast) is the park block's own bench (signoff/tonpump_park.toml, drawn and extracted). The sequencer is
-`rtl/tonpump_seq.sv`, checked by its cocotb bench on the RTL and on the stock flow's gate netlist
-(seven cases each, no failure in the CI run named in the README).
+The park time is the park block's own bench (signoff/tonpump_park.toml, drawn and extracted), from PARK rising
+until VOUT is within 20 mV of VDD. The sequencer is `rtl/tonpump_seq.sv`, checked by its cocotb bench on the RTL
+and on the stock flow's gate netlist (nine cases each, no failure in the CI run named in the README). The root
+clock gate is a kit nand3 whose enable is timed by the flow (row sequencer_gate_enable, @GATE@ ns of slack).
 
 ## What the macro does not do
 
@@ -210,4 +241,5 @@ routed by the stock flow (`flow/`) in a 160 um square block.
 - It has one flying-capacitor bank. A second, selectable bank for tiles with higher gate leakage is planned.
 - It does not regulate a load above 2 uA (the pump's headroom at slow is checked at 2 uA).
 - It does not monitor its own output: READY says that the sequence has run, not that VOUT is within limits.
-- VREF is not buffered inside the macro.
+- VREF is not buffered inside the macro; it is decoupled by 10 pF there.
+- It does not stop safely on its own when CLK stops while PD is low (see CLK above).

@@ -100,8 +100,12 @@ the ramp at codes 3 to 6, and the wakeup deck at code 2.0 V settled at 2.09 V. 1
 was the replica, which was tapped at tap 7 only. A middle tap's source is its own resistance to the cap-held taps
 0 and 7, while REFF's was always tap 7's, so the kick was not common-mode there. The fix is the replica's own
 one-hot mux on the same SEL lines, with the main string and the replica as one string subcircuit instanced twice,
-so that REFF's source is TAP's at every code and the two can't drift apart (on a copy, code 3 went from -5.73 to
-+0.93 mV).
+so that REFF's source is TAP's at every code and the two can't drift apart. The kick's difference at the
+decision fell from 45 to 6 to 10 mV, and the trip error is +0.58 to +1.19 mV at every code at typ and at codes 0,
+3 and 7 at slow and fast (mismatch bench, rows trip_codes and trip_codes_corners). The tracking replica raised
+the wake-up peak at fast, code 1.5 V, from 1.538 to 1.567 V (row vmax_wake_1v5, 1.575 V): TAP's lag in the climb at
+the first decision past the target grew from 8 to 22 mV (setpoint deck, a 6 us cut), and it has not been traced
+further.
 
 **Offset of rhigh's mismatch (R11).** Sampled trip errors averaged +1.4 to +1.7 mV at TAP, against 0.33 mV without
 mismatch. The kit's mismatch sections centre rhigh's draw on +1 sigma, and mm_ok = 0 does not remove that offset,
@@ -109,9 +113,11 @@ since gauss(1,1,0) is 1. We use the kit's statistics as they are, so the sampled
 
 ## Comparator and its trip decks
 
-**Offset over its budget.** The comparator bench gives 4.35 mV sigma of offset at typ (30 samples) against the
-block's 4 mV budget, with the input pair and the regenerative NMOS contributing most (2.70 and 2.22 mV). Longer
-devices would bring it to 2.81 mV, and that change has not been made.
+**Offset over its budget.** The comparator bench gives 4.35 to 4.42 mV sigma of offset at typ (30 samples) against
+the block's 4 mV budget, with the input pair and the regenerative NMOS contributing most (2.70 and 2.22 mV). In the
+loop, on clkgen's CKC with the divider's mismatch off, the spread at TAP is 3.51 mV (`make r11`), and the set
+point's 3-sigma row keeps a wide margin. Longer devices would bring the comparator alone to 2.81 mV, and that
+change has not been made.
 
 **Decision level in the trip decks (R15).** The mismatch deck and the model's trip deck clocked the comparator
 with an ideal pulse at CLK rising, and their trips did not match the macro's (at code 5 the whole macro decided
@@ -119,9 +125,14 @@ about -1.0 mV from the set point at TAP, the mismatch deck -2.28 mV). We first b
 the differential kick is about 46 mV whatever the edge. What matters is the delay after the reset kick, which sets
 how much of the kick is left at the decision (at code 3, typ, -5.73 mV at CLK rising, -3.33 mV 9 ns later and
 -1.20 mV 20 ns later, which is what a real clkgen gave), and the model's -8 mV against the transistors came from
-the same deck. Both decks now clock the comparator from the macro's own clkgen CKC, with clkgen's ABOVE input held
-so that its pump phases stay quiet, since a clkgen pumping beside each comparator cost 334 s of CPU against 75 s
-and one CKC copied to eight comparators by an ideal source kicked the taps far off.
+the same deck. The model's trip deck now clocks the comparator from a whole clkgen with its ABOVE input held high,
+so that its pump phases stay quiet, and the model agrees with the macro within -1.0 mV at code 2.0 V. In the
+mismatch deck a whole clkgen doubled the Newton iterations (57 s a run against 14.5 s with an ideal pulse at
+clkgen's delay, the trip the same within 0.003 mV), so that deck drives clkgen's last stage from a pulse at
+clkgen's CKC delay for the corner (row clkgen_ckc_delay): the trips moved by under 0.04 mV, and the bench's 44
+runs went from about 47 to about 20 CPU-minutes. At fast, on clkgen's CKC, the first decision can drop ABOVE for
+about 2 ns as ON and OP fall together; the model's trip deck counts a decision only when ABOVE stays low 60 ns,
+as clkgen's latch takes the settled value at CLK falling.
 
 **Mismatch deck run time.** A run ramped VOUT by +-0.1 V over 50 us and cost 96.6 s and 60,676 time points, far
 more ramp than the trips need (30 samples lie within -26 / +35 mV of the target). The ramp now runs from -60 to
@@ -259,7 +270,10 @@ loads of their own.
 edge, one at the dac's tap 7 and two (seeds 13 and 16) at STRTOP or the shifter's PG. For the first, rshunt 1e12
 or cshunt 1 fF each let it finish, and the deck has both, as the whole-macro decks do. For the other two, abstol
 100 pA and gmin 1e-13 still stopped, while trap integration, a 2 ns step bound or cshunt 3 or 10 fF each let both
-finish with trips within 3 mV of each other at the output, and we took the 2 ns bound.
+finish with trips within 3 mV of each other at the output, and we took the 2 ns bound. With the comparator on a
+clkgen, at reltol 1e-4 and 2 ns, two of 30 samples and a run at slow stopped in clkgen (GB0, X), and at fast the
+first decisions gave ABOVE = 1 60 mV below the target; unbounded, a run tripped 14 mV early at TAP. The deck runs
+at reltol 5e-5 with a 1 ns bound.
 
 **Whole-macro run cost.** With XSPICE devices (d_cosim) present ngspice sets trtol to 1, and the macro takes about
 400 time points a CLK cycle when idle and 800 a pump cycle, each edge (CLK's two, the comparator's clock) resolved

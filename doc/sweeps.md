@@ -106,44 +106,62 @@ What failed:
 
 ## Power-up (design review R10)
 
-`make powerup` (`signoff run sweeps/powerup.toml --out build/sweeps/powerup`; deck `benches/powerup.sp`) on commit
-4f8cc82, the pump, clkdrv and park block extracted, the other leaves schematics: VDD ramped from 0 to 1.32 V in 1 us and in 10 us, PD = VDD, CLK running at the ramping supply's level,
-code 5, 100 pF on VOUT (80 pF reservoir, 20 pF gate load), no load current. The sequencer stands as its
-synthesised cells on the ramping VDD in place of d_cosim, whose bridges are fixed to the final VDD; PD reaches RUN
-and PARK through two gates, with no clock. pumpsub holds MPARK's drain PNP, XQPARK (a = 3.04 pm2, p = 16.76 um,
-the drawn VDD strip). SIGNOFF PASS (row powerup_follow, +-20 mV).
+`make powerup` (`signoff run sweeps/powerup.toml --out build/sweeps/powerup`; deck `benches/powerup.sp`) on the
+tree of commit 22f0c88 (MPARK 16/0.5 um), the pump, clkdrv and park block extracted, the other leaves schematics:
+VDD ramped from 0 to 1.32 V in 1 us and in 10 us, PD = VDD, CLK running at the ramping supply's level, code 5,
+100 pF on VOUT (80 pF reservoir, 20 pF gate load), no load current. The sequencer stands as its cells on the
+ramping VDD in place of d_cosim, whose bridges are fixed to the final VDD; PD reaches RUN and PARK through two
+gates, with no clock. pumpsub holds MPARK's drain PNP, XQPARK (a = 3.04 pm2, p = 16.76 um, the drawn VDD
+strip). SIGNOFF PASS (row powerup_follow, +-20 mV), 499 s.
 
 | corner | ramp | peak VDD - VOUT (mV) | MPARK PNP collector charge (pC) | its peak collector current (nA) | all pumpsub PNPs (pC) | VOUT - VDD 10 us after the ramp (mV) |
 |---|---|---|---|---|---|---|
-| slow (ss, 0 C, bcs) | 1 us | 660 | 0.0140 | 26.8 | 0.0547 | 0.000 |
-| slow | 10 us | 519 | 0.0133 | 3.6 | 0.0542 | 0.000 |
-| fast (ff, 85 C, wcs) | 1 us | 536 | 0.0197 | 45.8 | 0.0950 | -0.008 |
-| fast | 10 us | 355 | 0.0150 | 3.6 | 0.0918 | -0.008 |
+| slow (ss, 0 C, bcs) | 1 us | 679 | 0.0150 | 27.5 | 0.0557 | 0.000 |
+| slow | 10 us | 531 | 0.0133 | 3.5 | 0.0541 | 0.000 |
+| fast (ff, 85 C, wcs) | 1 us | 575 | 0.0330 | 113.3 | 0.1084 | -0.011 |
+| fast | 10 us | 377 | 0.0151 | 3.5 | 0.0919 | -0.011 |
 
 VOUT follows VDD at both corners and both ramps. R10's case assumed MPARK's drain junction carries C dV/dt
 (132 uA for 1 us) until the switch turns on; MPARK's channel carries it instead: its gate PG stays below 67 mV,
-VOUT stays within 2 mV of 0 V until VDD passes about 0.53 V and then follows (slow, 1 us, probed), so VOUT lags
-VDD by about the hv PMOS threshold and the drain junction never carries more than 46 nA. The collector charge is
-nearly the same for 1 us and 10 us: the well's own junction capacitance charged as VOUT rises, not injection.
+VOUT stays within 2 mV of 0 V until VDD passes about 0.53 V and then follows (slow, 1 us, probed on commit
+4f8cc82), so VOUT lags VDD by about the hv PMOS threshold and the drain junction never carries more than 113 nA
+(fast, 1 us; 46 nA with the 0.4 um MPARK of commit 4f8cc82). At slow the collector charge is nearly the same for
+both ramps, the well's own junction capacitance charging as VOUT rises; at fast the 1 us ramp doubles it, to
+0.033 pC.
 The VSS p+ ring round the park well (R10's fix) is drawn in tonpump_park. A first run, before the pump and
 drivers were drawn, gave the same figures to the digits shown: with PD high the pump is idle.
 
 ## VREF's source
 
-`signoff sim sweeps/vref.toml vref --corner typ --at code=0,7 --at rsrc=1,10000,100000 --at cref=1e-15,10e-12`
-and the same at `--corner slow,fast` with rsrc 10000 and 100000 (`make vref` runs the whole configuration), on
-the tree of this section's commit, schematics (dac, comp, park). `benches/vref.sp` is the mismatch deck's loop,
-mismatch off, with VREF fed through rsrc and decoupled by cref at the pin. Trip error at TAP, codes 1.5 / 2.2 V
-(the comparator's budget is 2 mV):
+`make vref` (`signoff run sweeps/vref.toml`), on the tree of commit 22f0c88 (the tracking replica and 10 pF on
+VREF inside the macro), schematics (dac, comp, park, clkgen): SIGNOFF PASS, 24 points (codes 1.5 and 2.2 V,
+typ, slow and fast, sources of 1 ohm to 1 MOhm, no decoupling outside), 1644 CPU-s. `benches/vref.sp` is the
+mismatch deck's loop, mismatch off, with VREF fed through the source. Trip error at TAP (the comparator's budget
+is 2 mV) and the pin's largest excursion:
 
-| VREF source | decoupling | typ | slow | fast | VREF's largest excursion, typ |
-|---|---|---|---|---|---|
-| 1 ohm | none | +0.48 / +0.55 mV | not run | not run | 0.003 mV |
-| 10 kOhm | none | +0.48 / +0.55 mV | +0.48 / +0.98 mV | +0.48 / +0.55 mV | 17.5 mV |
-| 100 kOhm | none | +4.64 / +4.91 mV | +5.28 / +5.56 mV | +5.92 / +6.00 mV | 31.9 mV |
-| 10 kOhm | 10 pF | +0.80 / +0.98 mV | +0.80 / +0.98 mV | +0.80 / +0.98 mV | 0.64 mV |
-| 100 kOhm | 10 pF | +0.80 / +0.98 mV | +0.80 / +0.98 mV | +0.80 / +0.98 mV | 0.98 mV |
+| VREF source | trip error at TAP, every corner and both codes | VREF's largest excursion |
+|---|---|---|
+| 1 ohm | +0.58 to +1.19 mV | 0.005 mV |
+| 10 kOhm | +0.81 to +1.49 mV | 0.65 to 0.88 mV |
+| 100 kOhm | +0.81 to +1.49 mV | 0.90 to 1.14 mV |
+| 1 MOhm | +0.58 to +1.19 mV | 1.05 to 1.22 mV |
 
-The mean current drawn from VREF is under 1 nA at every point; the pin's excursion is the comparator's kick,
-which a 10 kOhm source restores within the cycle and a 100 kOhm source does not. The 100 kOhm rows without
-decoupling miss the 2 mV budget (rows vref_trip at those points, as expected); they set the datasheet's bound.
+The charge drawn from VREF is under 0.1 fC a decision. Without the inside 10 pF (commit 7a69ec4) a 100 kOhm
+source gave +4.6 to +6.0 mV; with it every point is within the budget, and the datasheet asks nothing of the
+source up to 1 MOhm.
+
+## Mismatch spread decomposed (design review R11)
+
+`make r11`, 30 seeds each at typ, code 2.2 V, on the tree of commit 22f0c88. Sigma of the trip point:
+
+| deck | sigma | CPU |
+|---|---|---|
+| full (the vout_2v2_3sigma row's deck and seeds; `sweeps/r11_full.toml` itself was not run, its figure is that row's run) | 11.0 mV at the output, 2.99 mV at TAP | (the row's run) |
+| nodiv: divider and park mismatch off, the comparator on clkgen's CKC | 12.9 mV at the output, 3.51 mV at TAP | 40.8 min |
+| comp_dac: the comparator bench with the dac's source networks, CK at CLK rising (ideal) | 4.36 mV at TAP | 23 min |
+| comp: the comparator bench alone | 4.42 mV at TAP | 54 min |
+
+The comparator alone is over the plan's 4 mV budget (4.42 mV; the model's figure from the kit's coefficients is
+4.31 mV at typ, 3.85 slow, 4.99 fast). In the loop, on clkgen's CKC, the spread is smaller (3.51 mV), and the
+set point's 3-sigma row keeps a wide margin (2.171 to 2.237 V against 2.068 to 2.332 V). The comp_dac deck still
+clocks at CLK rising, not at clkgen's CKC.
