@@ -67,8 +67,8 @@ Bpd pd 0 V = max(v(pd0), {sel0}*v(q0) + {sel1}*v(q1) + {sel2}*v(q2))
 .tran 5n 22u 0 1n
 .control
 save v(vout) v(vdd) v(clk) v(pd) v(ready) v(xdut.phi1) v(xdut.phi2) v(xdut.above) v(xdut.tap) v(xdut.reff)
-+ v(xdut.strtop) v(xdut.xdac.t0) v(xdut.xdac.t1) v(xdut.xdac.t2) v(xdut.xdac.t3) v(xdut.xdac.t4)
-+ v(xdut.xdac.t5) v(xdut.xdac.t6) v(xdut.xdac.t7)
++ v(xdut.strtop) v(xdut.xdac.xmain.t0) v(xdut.xdac.xmain.t1) v(xdut.xdac.xmain.t2) v(xdut.xdac.xmain.t3) v(xdut.xdac.xmain.t4)
++ v(xdut.xdac.xmain.t5) v(xdut.xdac.xmain.t6) v(xdut.xdac.xmain.t7)
 run
 let vout = v(vout)
 let clk = v(clk)
@@ -103,7 +103,7 @@ echo "t_park_us = $&t_park_us"
 meas tran tap_peak_v max v(xdut.tap) from=$&tpd to=22u
 echo "tap_peak_v = $&tap_peak_v"
 let lv_peak_v = tap_peak_v
-foreach nd reff xdac.t0 xdac.t1 xdac.t2 xdac.t3 xdac.t4 xdac.t5 xdac.t6 xdac.t7
+foreach nd reff xdac.xmain.t0 xdac.xmain.t1 xdac.xmain.t2 xdac.xmain.t3 xdac.xmain.t4 xdac.xmain.t5 xdac.xmain.t6 xdac.xmain.t7
   meas tran pk max v(xdut.$nd) from=$&tpd to=22u
   if pk > lv_peak_v
     let lv_peak_v = pk

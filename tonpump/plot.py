@@ -253,13 +253,18 @@ def plot_idd(rows, spec_dir: str, png: str, source: str) -> None:
     bx.set_xticks(range(len(points)), [p[0] for p in points], fontsize=6)
     bx.axhline(25, color="k", lw=1, label="limit 25 uA (typ, code 5)")
     bx.set_ylabel("supply current (uA)")
-    bx.set_title("By corner and code", fontsize=9)
+    bx.set_title("By corner and code (cells at typ, 5 only)", fontsize=9)
     bx.legend(fontsize=6)
     _finish(fig, bx, png, source)
 
 
 def _figure(spec_dir: str, pattern: str, name: str) -> float:
-    figures = run_figures(_one(spec_dir, pattern))
+    """A figure printed by a run's deck (run.log) or by its measure (post.log, beside it)."""
+    log = _one(spec_dir, pattern)
+    figures = run_figures(log)
+    post = os.path.join(os.path.dirname(log), "post.log")
+    if os.path.exists(post):
+        figures.update(run_figures(post))
     if name not in figures:
         raise MeasureError(f"{pattern} has no {name}")
     return figures[name]

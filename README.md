@@ -42,121 +42,91 @@ stock OpenROAD flow. The datasheet is `doc/datasheet.md`. What is not met or not
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 420be4b (2026-12-23). `signoff run signoff/tonpump.toml` ends
-SIGNOFF OPEN: all that fails is on `signoff/pending`. Transistor level unless a row says model. The pump, clkdrv
-and park blocks are simulated from their drawn layout extracted with "c", in every whole-macro row; the clkgen,
-comparator, dac, pumpsub and reservoir are schematics, and the sequencer's standard cells are the stock flow's
-netlist as the kit's transistor subcircuits. signoff's table labels these rows "met on the
-schematic"; the run's netlists (build/signoff/tonpump/netlists) hold the three drawn blocks as extracted. Limits
-are the specification's.
+From the clean-clone `.ci/run` of commit 154da03 (2026-12-24): `signoff run signoff/tonpump.toml` ends SIGNOFF PASS, and
+the three drawn blocks' configurations end SIGNOFF PASS. Each row is the specification's limit and its worst value
+over the corners it is judged at, on transistors, with the pump, its drivers and the park block extracted from
+their layout (capacitance) in every whole-macro row and the other blocks as schematics; signoff's table labels
+them "met on the schematic". Every row per corner, with the model beside the transistors, is in the datasheet
+(`doc/datasheet.md`).
 
-| row | limit | typ | slow (ss, 0 C, 1.08 V) | fast (ff, 85 C, 1.32 V) |
-|---|---|---|---|---|
-| vout_1v5: cycle-averaged output, code 1.5 V, 1 uA | 1.44 to 1.56 V | 1.5093 V | 1.5055 V | 1.5133 V |
-| vout_2v2: cycle-averaged output, code 2.2 V, 1 uA | 2.112 to 2.288 V | 2.2083 V | 2.2053 V | 2.2123 V |
-| vout_2v2_3sigma: set point at code 2.2 V, mean +- 3 sigma, 30 samples | 2.068 to 2.332 V | 2.1649 to 2.2443 V | - | - |
-| vout_2v2_2ua: code 2.2 V at 2 uA | >= 2.112 V | - | 2.2042 V | - |
-| ripple, codes 1.5 / 2.2 V | <= 100 mV | 25.7 / 20.6 mV | 17.2 / 12.6 mV | 34.5 / 30.2 mV |
-| wakeup: PD falling to within 2 % of final, code 2.0 V | <= 40 us | 5.91 us | 7.81 us | 5.21 us |
-| idd: supply current, code 2.0 V, the sequencer's cells included | <= 25 uA | 10.08 uA | - | - |
-| idd_pd: power-down current, CLK running, no load | <= 1 uA | - | - | 0.630 uA |
-| model_agreement: model minus transistors, mean output, code 2.0 V | <= 20 mV | -8.25 mV (model 1.9991 V, transistors 2.0073 V) | - | - |
-| sequencer_rtl: cocotb bench on the RTL, failed cases | 0 | 0 of 7 | - | - |
-| sequencer_gates: the same bench on the stock flow's netlist | 0 | 0 of 7 | - | - |
-| sequencer_setup / _hold: worst slack, the flow's slow and fast corners, 5 % derate | >= 0 ns | 49.33 / 0.113 ns | - | - |
-| sequencer_drc: the kit's KLayout deck on the flow's GDS, density rules left out (pending) | 0 | 0 | - | - |
-| regulation_typ (project row): code 2.0 V | 1.92 to 2.08 V | 2.0073 V | - | - |
-| stretch: efficiency, code 2.2 V | >= 15 % | 17.25 % | - | - |
-| stretch: ripple_50mv, codes 1.5 / 2.2 V | <= 50 mV | 25.7 / 20.6 mV | 17.2 / 12.6 mV | 34.5 / 30.2 mV |
-
-idd at typ by block (setpoint, code 2.0 V): clkdrv 6.93, pump 1.53, clkgen 0.87, comparator 0.84, the
-sequencer's cells 0.034 uA. In power-down at fast the sequencer's cells draw 0.506 of the 0.630 uA.
-
-The model (`tonpump/model.py`, fitted at each corner by the model bench from block runs of the extracted pump
-and drivers, the dac and the comparator) beside the transistors, same run, typ / slow / fast: set point at code
-1.5 V 1.5090 / 1.5048 / 1.5143 V (transistors 1.5093 / 1.5055 / 1.5133), at 2.2 V 2.2082 / 2.2050 / 2.2114 V
-(2.2083 / 2.2053 / 2.2123), ripple at 1.5 V 24.6 / 17.4 / 33.0 mV (25.7 / 17.2 / 34.5), wake-up 6.20 / 7.70 /
-5.50 us (5.91 / 7.81 / 5.21), mean +-3 sigma at 2.2 V 2.1497 to 2.2552 V at typ (30 samples: 2.1649 to 2.2443).
-Every row per corner, the curves and the pins are in the datasheet, `doc/datasheet.md`.
-
-The project's own rows, same run (typ / slow / fast):
-
-| row | limit | typ | slow | fast |
-|---|---|---|---|---|
-| pump_subst_15 / _22: substrate charge, VOUT held at 1.5 / 2.2 V (R9) | <= 2 % | 0.043 / 0.000 % | 0.015 / 0.042 % | 0.291 / 0.254 % |
-| pump_vfwd_15 / _22: peak source-well forward bias | <= 800 mV | 752 / 714 mV | 718 / 656 mV | 720 / 717 mV |
-| pump_iout_1v5_slow / _2v2_slow (R5) | >= 8 / 3.2 uA | - | 14.60 / 10.77 uA | - |
-| phi_overlap: PHI1 and PHI2 both above 10 % of VDD | <= 10 % | 5.05 % | 3.97 % | 6.26 % |
-| clkgen_pattern, _hold, _runlow | 0 | 0 | 0 | 0 |
-| clkgen_ckc_delay (R8) | 8 to 38 ns | 19.9 ns | 23.8 ns | 13.8 ns |
-| comp_decision_rise / _fall, 1 mV overdrive | <= 10 ns | 1.29 / 1.22 ns | 1.90 / 1.78 ns | 1.10 / 1.05 ns |
-| comp_offset, no mismatch | +-2 mV | 0.04 mV | 0.04 mV | 0.04 mV |
-| dac_rstring_typ (R13) | 4.312 to 4.488 MOhm | 4.400 MOhm | - | - |
-| dac_ratio: worst tap ratio error | <= 0.3 % | 0.001 % | 0.024 % | 0.030 % |
-| trip_codes, codes 0 to 7, mismatch off (R4) | +-2 mV | +0.48 / -1.65 / **-4.94** / **-5.73** / **-4.67** / **-2.28** / +0.57 / +0.55 mV | - | - |
-| vmax_wake_1v5 / _2v2 (R12) | <= 1.575 / 2.31 V | 1.5520 / 2.2273 V | 1.5295 / 2.2176 V | 1.5385 / 2.2547 V |
-
-**Bold** is outside its limit: trip_codes is on `signoff/pending` with its three recorded attempts
-(`doc/design-notes.md`); it is -17 mV at the output at code 3, inside the set point's +-4 %.
-
-The drawn blocks, each `signoff run signoff/NAME.toml` ending SIGNOFF PASS in the same run (drc, lvs and pex
-clean, extracted with "c"):
-
-| block | size | row | typ | slow | fast |
-|---|---|---|---|---|---|
-| tonpump_pump | 270.30 x 79.76 um | pump_iout_2v2, into 2.2 V | 18.85 uA | 10.73 uA | 29.40 uA |
-| tonpump_clkdrv | 22.88 x 26.65 um | clkdrv_dead_time | 2.61 ns | 2.33 ns | 2.78 ns |
-| tonpump_park | 15.18 x 19.59 um | t_park, PD to VOUT parked | 0.337 us | 0.502 us | 0.259 us |
-
-The four planted faults are caught in the same run: pump_well_tie (the pump's layout) by lvs,
-clkgen_no_dead_time (a circuit) by phi_overlap, dac_bottom_segment (a circuit, a divider segment mis-keyed) by the
-model's set point at code 2.2 V (model_vout_7, at every corner), and seq_ready_early (the logic, READY a cycle
-early) by the cocotb bench (sequencer_rtl, 7 of 7 cases failing). pytest: 56 passed, no case missed.
-
-Run time in the same run: the whole `.ci/run` took 69.4 minutes on 8 cores, of which signoff 4083 s wall
-(68.1 minutes) and 13215 s of user CPU (220 CPU-minutes). Both aims are missed: 30 minutes of wall time on 8
-cores, and about 200 CPU-minutes of simulation. Not run on 2 cores: there the simulation alone would take at
-least 110 minutes (220 / 2), against CI's limit of 120, so the margin is small. The run with the sequencer's
-cells (47.4 minutes on one thread) starts about 11 minutes into the signoff run, and the faults (9.6 minutes)
-run after the spec, so together they set
-the wall time. Each simulation single-threaded, by bench:
-
-| configuration | bench | runs | CPU minutes |
+| row | limit | worst | where |
 |---|---|---|---|
-| tonpump | setpoint (the run with the sequencer's cells, typ code 2.0 V: 47.4 of these; the others 8.2 to 12.5 each) | 8 | 121.0 |
-| tonpump | wakeup | 3 | 33.8 |
-| tonpump | mismatch | 38 | 24.6 |
-| tonpump | model (typ 9.7, of which the whole macro at code 2.0 V about 8; slow 1.5; fast 1.8) | 3 | 13.0 |
-| tonpump | faults:model (dac_bottom_segment, the model bench again) | 3 | 13.0 |
-| tonpump | pump | 3 | 4.0 |
-| tonpump | comp | 3 | 2.5 |
-| tonpump | seqflow (the stock flow, the kit's DRC, the gate-level cocotb bench) | 1 | 2.1 |
-| tonpump | phases, and faults:phases | 3 + 3 | 1.7 + 1.7 |
-| tonpump | powerdown | 1 | 1.7 |
-| tonpump | clkgen | 3 | 1.0 |
-| tonpump | sequencer, and faults:sequencer | 1 + 1 | under 0.1 each |
-| tonpump | dac | 3 | 0.0 |
-| tonpump_clkdrv, tonpump_park, tonpump_pump | clkdrv, park, pump_iout | 3 each | 0.3, 0.2, 0.7 |
-| all | | 85 | about 221 |
+| vout_1v5 | at least 1.44, at most 1.56 V | 1.5153 V | fast code=0 |
+| vout_2v2 | at least 2.112, at most 2.288 V | 2.2131 V | fast code=7 |
+| vout_2v2_3sigma | at least 2.068, at most 2.332 V | 2.2503 V | typ, mean + 3 sigma of 30 samples (mean - 3 sigma 2.1528 V) |
+| vout_2v2_2ua | at least 2.112 V | 2.2045 V | slow code=7 iload=2e-06 |
+| ripple | at most 100 mV | 34.2 mV | fast code=0 |
+| wakeup | at most 40 us | 7.8084 us | slow code=5 |
+| idd | at most 25 uA | 10.137 uA | typ code=5 |
+| idd_pd | at most 1 uA | 0.61026 uA | fast |
+| model_agreement | at least -20, at most 20 mV | -1.0172 mV | typ |
+| sequencer_rtl | at most 0 tests | 0 tests | typ |
+| sequencer_gates | at most 0 tests | 0 tests | typ |
+| sequencer_setup | at least 0 ns | 49.269 ns | typ |
+| sequencer_hold | at least 0 ns | 0.11963 ns | typ |
+| sequencer_drc | at most 0 violations | 0 violations | typ |
+| efficiency (stretch) | at least 15 % | 17.206 % | typ code=7 |
+| ripple_50mv (stretch) | at most 50 mV | 34.2 mV | fast code=0 |
+| trip_codes | at least -2, at most 2 mV | 1.1856 mV | typ code=0 |
+| trip_codes_corners | at least -2, at most 2 mV | 1.166 mV | fast code=0 |
+| vmax_wake_1v5 | at most 1.575 V | 1.5667 V | fast code=0 |
+| vmax_wake_2v2 | at most 2.31 V | 2.2539 V | fast code=7 |
+| stress_lv_vgs / _vgd / _vds | at most 1.65 / 1.65 / 2.0 V | 1.469 / 1.518 / 1.497 V | fast code=7 |
+| stress_hv_vgs / _vgd / _vds | at most 3.3 / 3.3 / 5.3 V | 2.500 / 2.500 / 2.500 V | fast code=7 |
+| stress_diode_reverse | at most 1.65 V | 1.3492 V | fast code=7 |
+| sequencer_gate_enable | at least 0 ns | 0.26 ns | typ |
+| model_agreement_5mv (stretch) | at least -5, at most 5 mV | -1.0172 mV | typ |
 
-`tonpump/runtimes.py` printed the deck benches (77 runs, 193.2 minutes); it does not see the command benches,
-whose times are from the model bench's own cpu_minutes figure and the run folders' file times. The flow that
-`make rtl` runs before signoff takes about 1.3 minutes more.
+What is not met or not built yet is on `signoff/pending` (seqflow_density: the sequencer's unfilled 160 um block fails the kit's density rules, which sequencer_drc leaves out). The four planted faults are caught in the
+same run: pump_well_tie (the pump's layout) by lvs, clkgen_no_dead_time (clkgen's pull-up resistors drawn 1 um
+long) by phi_overlap, dac_bottom_segment (a divider segment mis-keyed) by the model's set point at code 2.2 V
+(model_vout_7), and seq_ready_early (READY a cycle early) by the cocotb bench. pytest: 62 passed, no case missed.
 
-Wake-up at typ, code 2.0 V (`make run` at commit 62619ae, pump, drivers and park block extracted: t_wake 5.91 us,
-final value 2.0072 V; written by `tonpump/plot.py`):
+### Run time
+
+The same run took 20 minutes 53 seconds on 8 cores (budget 35 minutes), of which signoff 1175 s wall and 7293 s of user CPU; a PD-entry sweep shared the machine on two cores for about its first 12 minutes. Simulation took 125.3 CPU-minutes against the 150 limit, missing the 120 aim, and the faults' reruns 5.2 minutes against 5, a miss. Simulation by bench, one thread a run
+(`tonpump/runtimes.py`, printed by `make test`; wall time of each run folder, which on a shared machine is above
+the CPU time):
+
+```
+configuration    bench                         runs  minutes  longest
+tonpump          clkgen                           3      1.1      0.4
+tonpump          comp                             3      2.6      0.9
+tonpump          dac                              3      0.0      0.0
+tonpump          faults:modelfit                  3      2.9      1.1
+tonpump          faults:phases                    3      2.2      0.8
+tonpump          faults:sequencer                 1      0.0      0.0
+tonpump          mismatch                        44     19.5      0.7
+tonpump          model                            1      6.4      6.4
+tonpump          modelfit                         3      2.3      0.8
+tonpump          phases                           3      2.0      0.7
+tonpump          powerdown                        1      1.8      1.8
+tonpump          pump                             3      4.1      1.5
+tonpump          seqflow                          1      1.6      1.6
+tonpump          sequencer                        1      0.0      0.0
+tonpump          setpoint                         8     57.4      8.5
+tonpump          stress                           1      3.1      3.1
+tonpump          wakeup                           3     16.6      6.8
+tonpump_clkdrv   clkdrv                           3      0.4      0.2
+tonpump_park     park                             3      0.3      0.1
+tonpump_pump     pump_iout                        3      0.8      0.3
+all                                              94    125.3      8.5
+simulation 125.3 CPU-min (limit 150), faults 5.2 (limit 5), longest run 8.5 min (limit 20)
+```
+
+Wake-up at typ, code 2.0 V, from the same run's wakeup bench (t_wake 7.21 us; written by `tonpump/plot.py`):
 
 ![VOUT from PD falling, typ, code 2.0 V](doc/vout_wakeup_typ.png)
 
-The design review's findings, each with its bench and result, are in `doc/design_review.rst`; what is not met or not
-built yet is on `signoff/pending`.
+The design review's findings, each with its bench and result, are in `doc/design_review.rst`.
 
 ## Commands
 
 On a fresh machine with the kit under $PDK_ROOT and the tools below on PATH:
 
     make run     # draws the core and simulates the macro from PD falling at typical, code 2.0 V, to about
-                 # 2 us after READY (about 4 minutes on one core); plot of VOUT in build/run/vout.png
+                 # 2 us after READY; plot of VOUT in build/run/vout.png. About 4 minutes on one core,
+                 # estimated from the wakeup bench's runs (6.8 min to 19 us at typ in CI); not timed on this tree
     make test    # pytest, the layout, `signoff run` on every configuration in signoff/ (the macro, and the
                  # pump, clkdrv and park blocks drawn), the run time of each bench, signoff/pending and the
                  # missed test cases

@@ -38,7 +38,7 @@ With the loop open (the comparator held low) the pump would rise toward its open
 CLK must run while PD is low. If it stops after READY, held low or high, the pump stops with PHI1 and PHI2 both
 low and VOUT falls on its load, about 15 mV/us at typical, code 2.2 V, 1 uA and 20 pF: it leaves the -4 % band
 about 6 us after the last CLK edge, while READY stays high, since only PD clears READY. Raise PD before stopping
-CLK. (`make clkstop`, @CLKSTOP_RUN@; doc/sweeps.md.)
+CLK. (`make clkstop`, run while this revision was in progress, doc/sweeps.md.)
 
 ### VREF's source
 
@@ -76,35 +76,35 @@ The corners simulated are typ (tt, 27 C, 1.2 V), slow (ss, 0 C, 1.08 V, bcs res,
 Every figure in this section is from the clean-clone CI run named in the README's results, unless a line names
 another run. "Transistors" is the whole macro in ngspice with the pump, its clock drivers and the park block
 extracted from their layout (capacitance only) and the other blocks as schematics; "model" is `tonpump/model.py`,
-fitted at that corner by the model bench (`python3 -m tonpump.modelbench`) from block runs of the extracted pump
+fitted at that corner by the model's bench (`python3 -m tonpump.modelbench fit`) from block runs of the extracted pump
 and drivers.
 
 | parameter | condition | limit | typ | slow | fast |
 |---|---|---|---|---|---|
-| set point, code 1.5 V | 1 uA | 1.44 to 1.56 V | 1.5093 V / 1.5090 V | 1.5055 / 1.5048 V | 1.5133 / 1.5143 V |
-| set point, code 2.0 V | 1 uA | 1.92 to 2.08 V | 2.0073 / 1.9990 V | - / 1.9937 V | - / 1.9996 V |
-| set point, code 2.2 V | 1 uA | 2.112 to 2.288 V | 2.2083 / 2.2082 V | 2.2052 / 2.2050 V | 2.2123 / 2.2114 V |
-| model minus transistors, mean output | code 2.0 V | within 20 mV | -8.25 mV | - | - |
-| set point, code 2.2 V | 2 uA | at least 2.112 V | - | 2.2042 V (transistors) | - |
-| set point mean +-3 sigma, code 2.2 V | comparator and divider mismatch | 2.068 to 2.332 V | 2.1649 to 2.2443 V / 2.1497 to 2.2552 V | - / 2.1547 to 2.2512 V | - / 2.1418 to 2.2611 V |
-| ripple, peak to peak, code 1.5 V | 1 uA | at most 100 mV (stretch 50) | 25.7 / 24.6 mV | 17.2 / 17.4 mV | 34.5 / 33.0 mV |
-| ripple, peak to peak, code 2.2 V | 1 uA | at most 100 mV (stretch 50) | 20.6 / 20.3 mV | 12.6 / 13.4 mV | 30.2 / 28.5 mV |
-| wake-up, PD falling to within 2 % | code 2.0 V | at most 40 us | 5.91 / 6.20 us | 7.81 / 7.70 us | 5.21 / 5.50 us |
-| supply current, regulating | code 2.0 V, 1 uA | at most 25 uA | 10.08 uA (transistors) | - | - |
-| supply current, power-down | CLK running, no load | at most 1 uA | - | - | 0.630 uA (transistors) |
-| efficiency, load over supply power | code 2.2 V, 1 uA | stretch: at least 15 % | 17.25 % (transistors) | - | - |
+| set point, code 1.5 V | 1 uA | 1.44 to 1.56 V | 1.5105 / 1.5105 V | 1.5065 / 1.5056 V | 1.5153 / 1.5152 V |
+| set point, code 2.0 V | 1 uA | 1.92 to 2.08 V | 2.0093 / 2.0083 V | - / 2.0053 V | - / 2.0128 V |
+| set point, code 2.2 V | 1 uA | 2.112 to 2.288 V | 2.2088 / 2.2074 V | 2.2056 / 2.2048 V | 2.2131 / 2.2117 V |
+| model minus transistors, mean output | code 2.0 V | -20 to 20 mV (stretch 5) | -1.02 mV | - | - |
+| set point, code 2.2 V | 2 uA | at least 2.112 V | - | 2.2045 V (transistors) | - |
+| set point mean +-3 sigma, code 2.2 V | comparator and divider mismatch | 2.068 to 2.332 V | 2.1528 to 2.2503 V / 2.1489 to 2.2544 V | - / 2.1545 to 2.2510 V | - / 2.1421 to 2.2614 V |
+| ripple, peak to peak, code 1.5 V | 1 uA | at most 100 mV (stretch 50) | 25.2 / 24.6 mV | 17.0 / 17.4 mV | 34.2 / 33.0 mV |
+| ripple, peak to peak, code 2.2 V | 1 uA | at most 100 mV (stretch 50) | 20.4 / 20.4 mV | 12.9 / 13.5 mV | 29.9 / 28.5 mV |
+| wake-up, PD falling to within 2 % | code 2.0 V | at most 40 us | 7.21 / 7.00 us | 7.81 / 7.90 us | 6.91 / 6.70 us |
+| supply current, regulating | code 2.0 V, 1 uA | at most 25 uA | 10.14 uA (transistors) | - | - |
+| supply current, power-down | CLK running, no load | at most 1 uA | - | - | 0.610 uA (transistors) |
+| efficiency, load over supply power | code 2.2 V, 1 uA | stretch: at least 15 % | 17.21 % (transistors) | - | - |
 | trip noise at the output, rms | code 2.2 V | (own bound 5 mV) | 1.92 mV (model, an estimate from .noise) | 1.81 mV | 2.18 mV |
 
 Each cell gives the transistors first and the model second. The model's pump parameters at each corner, fitted
-by the same run: Vt 0.302 / 0.382 / 0.211 V, C 3.04 / 2.74 / 3.40 pF and
-Cs/C 0.032 / 0.008 / 0.065 (typ / slow / fast), which give an open-circuit output of 5.20 / 4.15 / 6.25 V
+by the same run (bench modelfit): Vt 0.302 / 0.382 / 0.210 V, C 3.04 / 2.74 / 3.40 pF and
+Cs/C 0.031 / 0.007 / 0.064 (typ / slow / fast), which give an open-circuit output of 5.21 / 4.15 / 6.26 V
 and fit the pump's load lines at two supplies within 0.17 %. The output's capacitance, reservoir and load with
 their parasitics, is 100.2 / 92.2 / 108.2 pF. The model's set point is the divider's ratio (a dac block run)
 with the comparator's error at TAP (a trip run on a ramp falling at the load's droop rate), plus half a transfer
 less half a cycle's droop; the ripple is one transfer plus one cycle's droop; the wake-up is the Dickson charge
 equation integrated cycle by cycle from VDD, after the synchroniser, with the divider's lag in the climb. The
 model's trip runs clock the comparator from a clkgen, at the macro's own CKC delay after CLK rising; with them the
-model agrees with the transistors within @AGREE@ mV at code 2.0 V (an ideal clock at CLK rising left it 8 mV low,
+model agrees with the transistors within -1.02 mV at code 2.0 V (an ideal clock at CLK rising left it 8 mV low,
 design notes).
 
 ### Device ratings
@@ -116,11 +116,11 @@ cells, on VDD only, are left out):
 
 | device class | figure | rating | largest |
 |---|---|---|---|
-| lv MOS (159) | VGS / VGD | 1.65 V | @LVGS@ / @LVGD@ V |
-| lv MOS | VDS | BVDSS 2.0 V | @LVDS@ V |
-| hv MOS (6: MPARK, MFEED, the shifter) | VGS / VGD | 3.3 V at L >= 0.5 um (PMOS), 0.6 um (NMOS) | @HVGS@ / @HVGD@ V |
-| hv MOS | VDS | BVDSS 5.3 V | @HVDS@ V |
-| pump diodes | reverse bias | 1.65 V | @VREV@ V |
+| lv MOS (159) | VGS / VGD | 1.65 V | 1.469 / 1.518 V |
+| lv MOS | VDS | BVDSS 2.0 V | 1.497 V |
+| hv MOS (6: MPARK, MFEED, the shifter) | VGS / VGD | 3.3 V at L >= 0.5 um (PMOS), 0.6 um (NMOS) | 2.500 / 2.500 V |
+| hv MOS | VDS | BVDSS 5.3 V | 2.500 V |
+| pump diodes | reverse bias | 1.65 V | 1.349 V |
 
 The hv model cards carry VDB_MAX = 1.6 V under SWSOA, which disagrees with the specification's 12 V junction
 breakdown, so ngspice's SOA warnings are not this check.
@@ -129,21 +129,20 @@ breakdown, so ngspice's SOA warnings are not this check.
 
 The transistors are simulated at codes 0 and 7 at every corner and at code 5 at typ; the model predicts all eight
 codes. The crosses are the comparator's trip error at TAP, mismatch off, referred to the output (the mismatch
-bench at every code, typ). The middle codes trip 2 to 6 mV low at TAP: the compensated divider's middle taps do not
-follow the replica exactly (design notes), which is about 1 % at most at the output (-17 mV at code 3).
+bench at every code, typ): +0.59 to +1.19 mV at TAP, since REFF's replica follows TAP's source at every code.
 
 ![Set point against code](ds_setpoint.png)
 
 | code | target | model typ | model slow | model fast | trip error at TAP, typ (mismatch bench) |
 |---|---|---|---|---|---|
-| 0 | 1.5 V | 1.5090 V | 1.5048 V | 1.5143 V | +0.48 mV |
-| 1 | 1.6 V | 1.6030 V | 1.5979 V | 1.6051 V | -1.65 mV |
-| 2 | 1.7 V | 1.6927 V | 1.6908 V | 1.6894 V | -4.94 mV |
-| 3 | 1.8 V | 1.7891 V | 1.7884 V | 1.7860 V | -5.73 mV |
-| 4 | 1.9 V | 1.8912 V | 1.8893 V | 1.8888 V | -4.67 mV |
-| 5 | 2.0 V | 1.9990 V | 1.9937 V | 1.9996 V | -2.28 mV |
-| 6 | 2.1 V | 2.1087 V | 2.1018 V | 2.1134 V | +0.57 mV |
-| 7 | 2.2 V | 2.2082 V | 2.2050 V | 2.2114 V | +0.55 mV |
+| 0 | 1.5 V | 1.5105 V | 1.5056 V | 1.5152 V | +1.19 mV |
+| 1 | 1.6 V | 1.6100 V | 1.6054 V | 1.6148 V | +1.11 mV |
+| 2 | 1.7 V | 1.7096 V | 1.7053 V | 1.7143 V | +0.76 mV |
+| 3 | 1.8 V | 1.8092 V | 1.8052 V | 1.8138 V | +0.72 mV |
+| 4 | 1.9 V | 1.9087 V | 1.9052 V | 1.9133 V | +0.68 mV |
+| 5 | 2.0 V | 2.0083 V | 2.0053 V | 2.0128 V | +0.65 mV |
+| 6 | 2.1 V | 2.1078 V | 2.1050 V | 2.1122 V | +0.62 mV |
+| 7 | 2.2 V | 2.2074 V | 2.2048 V | 2.2117 V | +0.59 mV |
 
 ### Wake-up
 
@@ -168,7 +167,7 @@ sits about half a transfer above the trip point.
 
 Thirty seeded samples of the comparator and divider (with the park block's feed) at typ, code 2.2 V: the output
 at the comparator's first decision above the set point. The samples' mean +-3 sigma is the row vout_2v2_3sigma in the
-table above (sigma @MMSIG@ mV at the output). The comparator is clocked from clkgen's last stage at the macro's CKC
+table above (sigma 16.3 mV at the output). The comparator is clocked from clkgen's last stage at the macro's CKC
 delay. The model applies the kit's mismatch coefficients to the comparator's pairs (4.31 mV one sigma at TAP at
 typ, against 4.42 mV sampled by the comparator's own bench, both over the plan's 4 mV budget for the comparator
 alone; in the loop the spread at TAP is 3.0 to 3.5 mV, doc/sweeps.md) and to the string's segments, and adds the
@@ -182,7 +181,7 @@ noise estimate, so its 3-sigma band is wider than the samples' and on the safe s
 
 The supply current is the mean over the set-point window, the whole regulation cycles after READY, of the macro
 run's VDD current, plus the sequencer's cells from their own run on the same CLK, PD, CODE and ABOVE, once their
-clock is gated (@CELLS@ uA at typ). In power-down the cells draw @CELLSPD@ of the @IDDPD@ uA at fast, 85 C (the powerdown
+clock is gated (0.024 uA at typ). In power-down the cells draw 0.484 of the 0.610 uA at fast, 85 C (the powerdown
 bench, the cells in the macro run), with their clock gated off at its root.
 
 The clock drivers dominate: they charge the flying capacitors' bottom plates and the pump's input every cycle
@@ -211,7 +210,7 @@ routed by the stock flow (`flow/`) in a 160 um square block.
 |---|---|
 | tonpump_pump | 270.30 x 79.76 um |
 | tonpump_clkdrv | 22.88 x 26.65 um |
-| tonpump_park | 15.18 x 19.59 um |
+| tonpump_park | 15.18 x 20.19 um |
 
 ![pump](layout_pump.png)
 ![clkdrv](layout_clkdrv.png)
@@ -222,18 +221,18 @@ routed by the stock flow (`flow/`) in a 160 um square block.
 | event | response | figure |
 |---|---|---|
 | PD rises | PARK = 1, RUN = 0 and READY = 0 at once, without a clock; the sequencer's clock stops | combinational |
-| PD rises | VOUT parked within 20 mV of VDD (from 2.3 V, 100 pF, 1 uA; the park block's bench) | @PARK@ us (typ / slow / fast) |
+| PD rises | VOUT parked within 20 mV of VDD (from 2.3 V, 100 pF, 1 uA; the park block's bench) | t_park 0.443 / 0.647 / 0.350 us (typ / slow / fast), drc, lvs and pex clean, SIGNOFF PASS us (typ / slow / fast) |
 | PD falls | PARK = 0 and RUN = 1 after two rising CLK edges (reset synchroniser) | 2 cycles |
 | RUN rises | the comparator's first two decisions are ignored | 2 cycles |
 | a counted decision below the set point, then the first above it | READY = 1 exactly 32 rising CLK edges after the edge that takes the one above; the sequencer's clock then stops | 32 cycles |
 | every counted decision above the set point (VREF missing) | READY stays low | |
-| PD falls | READY rises, code 2.0 V (wakeup bench, from PD falling) | @READY@ us (typ / slow / fast) |
+| PD falls | READY rises, code 2.0 V (wakeup bench, from PD falling) | 7.65 / 10.55 / 5.95 us (typ / slow / fast) |
 | CODE changes | SEL follows at once, also after READY | combinational |
 
 The park time is the park block's own bench (signoff/tonpump_park.toml, drawn and extracted), from PARK rising
 until VOUT is within 20 mV of VDD. The sequencer is `rtl/tonpump_seq.sv`, checked by its cocotb bench on the RTL
 and on the stock flow's gate netlist (nine cases each, no failure in the CI run named in the README). The root
-clock gate is a kit nand3 whose enable is timed by the flow (row sequencer_gate_enable, @GATE@ ns of slack).
+clock gate is a kit nand3 whose enable is timed by the flow (row sequencer_gate_enable, 0.26 ns of slack).
 
 ## What the macro does not do
 

@@ -165,3 +165,21 @@ The comparator alone is over the plan's 4 mV budget (4.42 mV; the model's figure
 4.31 mV at typ, 3.85 slow, 4.99 fast). In the loop, on clkgen's CKC, the spread is smaller (3.51 mV), and the
 set point's 3-sigma row keeps a wide margin (2.171 to 2.237 V against 2.068 to 2.332 V). The comp_dac deck still
 clocks at CLK rising, not at clkgen's CKC.
+
+## CLK stopped after READY (design review R17)
+
+`make clkstop` (`signoff run sweeps/clkstop.toml -j 2`, `benches/clkstop.sp`), typical, code 2.2 V, 1 uA and
+20 pF, VREF through 10 kOhm, the sequencer through d_cosim. It ran while this revision was in progress: the
+sequencer of commit cafaf20, the divider and the park switch in mid-change, before clkgen's pull-up resistors. It
+has not been rerun on the final tree. READY at 9.65 us; CLK's last edge at 13.0 us (held low)
+or 13.05 us (held high), then 20 us more. CPU 429 and 447 s.
+
+| CLK | PHI1 / PHI2 at the end | VOUT at the stop | VOUT 20 us later | drop | fall rate | below -4 % after | READY |
+|---|---|---|---|---|---|---|---|
+| held low | both ~0 V | 2.203 V | 1.911 V | 292 mV | 14.8 mV/us | 6.15 us | 1.2 V (stays high) |
+| held high | both ~0 V | 2.203 V | 1.911 V | 292 mV | 14.9 mV/us | 6.10 us | 1.2 V (stays high) |
+
+CKC stays at the CLK level and neither pump phase is left high, so nothing is stressed; VOUT falls linearly on
+its load and is still falling at the end. READY stays high, since only PD clears it: the datasheet asks for CLK to
+run while PD is low. The sweep's rows are stretch rows except clkstop_ready_first, and the droop rows are the
+finding it records.
