@@ -194,3 +194,17 @@ the previous revision's, whose figures were not refreshed here unless the row sa
      - The root gate stays a kit nand3; the enable flop to the gate's pin bounded in the SDC (max half a cycle, min
        0) and reported by the flow.
      - Row sequencer_gate_enable (seqflow). CI: 0.26.
+   * - R21
+     - The second bank's idle nodes settle between VDD and VOUT over milliseconds; its first PHI1B edge may lift
+       its input diode past the lv rating.
+     - high
+     - Open: the second bank is not built yet (listed on ``signoff/pending``).
+     - To come with the bank: an operating point with BANK = 0 and VOUT held at 2.29 V, stepped to BANK = 1, bank
+       B's diodes' peak VGS and VDS as rows. Not run.
+   * - R22
+     - Twice the climb rate with both banks would put the wake-up peak at ~1.581 and ~2.312 V at fast, over
+       vmax_wake's 1.575 and 2.31 V.
+     - high
+     - Open: the second bank is not built yet (listed on ``signoff/pending``). With one bank the peak is already
+       within 8 mV of the row at fast, code 1.5 V (R14's entry).
+     - To come with the bank: vmax_wake at BANK = 1, codes 0 and 7, every corner. Not run.
