@@ -280,8 +280,10 @@ at reltol 5e-5 with a 1 ns bound.
 in 100 to 140 steps of about 20 ps, at about 5 ms a point, nearly all of it device evaluation. The sequencer's
 ~670 cell transistors cost about 22 ms a point, so in the macro run they made the code 2.0 V setpoint run about
 five times longer. The cells now run alone in a second circuit of the setpoint deck, on the macro's CLK, PD, CODE
-and ABOVE, to 2 us after their own READY, since they change nothing the loop sees (at trap, reltol 1e-3 about
-4 CPU-minutes; at gear, reltol 1e-3 the run stopped at the CLK buffer's inner node). Looser solver settings for the
+and ABOVE, to 2 us after their own READY, since they change nothing the loop sees. That circuit runs at gear,
+reltol 1e-3, with CLK, PD and CODE through 1 kOhm (about 4 CPU-minutes): fed through the kit's buffers it stopped
+with 'Timestep too small' at a buffer's inner node at gear (8.05 us) and at trap (7.35 us, in CI), trap stopped at
+the resistor-fed CLK node too, and backward Euler stopped there and ran slower. Looser solver settings for the
 macro are not the way. `set xtrtol=7` halved the time points, but four of six runs stopped with 'Timestep too
 small' at the comparator clock's edge, xtrtol 3 with cshunt 3 fF stopped the setpoint run at typ, code 2.2 V, at a
 pnpMPA (18.47 us), and reltol 3e-4 stopped too (setpoint, typ, code 7, at 25.4 us).
