@@ -40,33 +40,30 @@ pump_subst_22 0.024 / 0.025 %, pump_iout_22 15.4 / 13.5 uA (sf_lv / fs_lv).
 
 ## PD entry (design review R7)
 
-`signoff run sweeps/pdentry.toml -j 1 --out build/hE/pdentry`, on the tree of commit 4c31f8b (before the dac's
-150 fF on TAP and REFF, 38e2539, and the clock drivers' change, 67ffb9d): SIGNOFF PASS, 3 of 3 rows met at 9 runs (3 corners x
-3 phases), one at a time (-j 1) in 37 min. Whole macro at code 2.2 V, PD rising mid-PHI1
-(phase 0), mid-PHI2 (1) and idle (2). Levels after PD are read 2 us after PD rising.
+`make pdentry` (`signoff run sweeps/pdentry.toml -j 8 --out build/sweeps/pdentry`) on the tree of commit 00626b1
+(the tracking replica, clkgen's pull-up resistors, the park switch at 0.5 um; VREF through 10 kOhm and a 1 ns
+step bound in the deck): SIGNOFF PASS, 3 of 3 rows met at 9 runs (3 corners x 3 phases), 546 s wall. Whole macro
+at code 2.2 V, PD rising mid-PHI1 (phase 0), mid-PHI2 (1) and idle (2). Levels after PD are read 2 us after PD
+rising. A first run of the sweep on this tree failed every run: the deck still read the dac's taps as xdac.t0 to
+t7, which the string subcircuit moved to xdac.xmain.t0 to t7; the names were mended and the sweep rerun.
 
-| corner | phase | t_pd (us) | PHI1 / PHI2 at PD (V) | VOUT at PD (V) | t_park (us) | TAP peak (V) | lv peak (V) | STRTOP peak (V) | PHI peak from +100 ns (mV) | PHI1 / PHI2 after (uV) | VOUT after (V) | STRTOP / TAP after (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | 16.23 | 1.194 / 0.001 | 2.218 | 0.335 | 0.610 | 0.891 | 2.217 | 0.098 | 1.5 / -7.4 | 1.1992 | 0.269 / 0.072 |
-| typ | 1 | 16.28 | 0.001 / 1.196 | 2.218 | 0.346 | 1.088 | 1.088 | 2.219 | 0.060 | -1.8 / 7.8 | 1.1992 | 0.270 / 0.072 |
-| typ | 2 | 15.13 | 0.000 / 0.000 | 2.216 | 0.346 | 0.609 | 0.890 | 2.215 | 0.041 | -1.9 / 7.5 | 1.1992 | 0.270 / 0.072 |
-| slow | 0 | 15.13 | 1.075 / 0.001 | 2.211 | 0.467 | 0.607 | 0.887 | 2.210 | 0.044 | 0.2 / -2.4 | 1.0787 | 0.143 / 0.039 |
-| slow | 1 | 15.18 | 0.001 / 1.076 | 2.211 | **0.473** | 1.035 | 1.035 | 2.210 | 0.000 | -0.7 / 0.0 | 1.0787 | 0.144 / 0.039 |
-| slow | 2 | 15.33 | 0.000 / 0.000 | 2.209 | 0.473 | 0.606 | 0.886 | 2.207 | 0.000 | -0.9 / 0.0 | 1.0787 | 0.144 / 0.039 |
-| fast | 0 | 15.03 | 1.314 / 0.001 | 2.228 | 0.279 | 0.615 | 0.897 | 2.228 | 0.155 | 2.6 / -10.9 | 1.3194 | 0.348 / 0.092 |
-| fast | 1 | 15.08 | 0.001 / 1.316 | 2.229 | 0.289 | 1.152 | **1.152** | 2.233 | **0.233** | -1.2 / 12.4 | 1.3194 | 0.349 / 0.092 |
-| fast | 2 | 15.23 | 0.000 / 0.000 | 2.227 | 0.288 | 0.615 | 0.896 | 2.226 | 0.104 | -1.3 / 11.6 | 1.3194 | 0.349 / 0.092 |
+| corner | phase | t_pd (us) | PHI1 / PHI2 at PD (V) | VOUT at PD (V) | t_park (us) | TAP peak (V) | lv peak (V) | STRTOP peak (V) | PHI peak from +100 ns (mV) | VOUT after (V) | STRTOP / TAP after (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 15.93 | 1.194 / 0.001 | 2.218 | 0.440 | 0.609 | 0.890 | 2.217 | 0.105 | 1.1990 | 0.309 / 0.104 |
+| typ | 1 | 15.98 | 0.001 / 1.196 | 2.218 | 0.454 | 0.670 | 0.880 | 2.218 | 0.062 | 1.1989 | 0.310 / 0.104 |
+| typ | 2 | 15.13 | 0.000 / 0.000 | 2.212 | 0.454 | 0.608 | 0.888 | 2.211 | 0.022 | 1.1989 | 0.310 / 0.104 |
+| slow | 0 | 15.13 | 1.074 / 0.001 | 2.211 | 0.602 | 0.606 | 0.887 | 2.210 | 0.046 | 1.0784 | 0.168 / 0.060 |
+| slow | 1 | 15.18 | 0.001 / 1.076 | 2.211 | 0.610 | 0.654 | 0.879 | 2.209 | 0.013 | 1.0783 | 0.169 / 0.060 |
+| slow | 2 | 15.33 | 0.000 / 0.000 | 2.208 | 0.610 | 0.608 | 0.886 | 2.207 | 0.000 | 1.0783 | 0.168 / 0.060 |
+| fast | 0 | 16.83 | 1.314 / 0.001 | 2.226 | 0.377 | 0.613 | 0.895 | 2.226 | 0.159 | 1.3192 | 0.394 / 0.129 |
+| fast | 1 | 16.88 | 0.001 / 1.316 | 2.227 | 0.388 | 0.681 | 0.885 | 2.226 | 0.234 | 1.3191 | 0.395 / 0.129 |
+| fast | 2 | 15.13 | 0.000 / 0.000 | 2.222 | 0.388 | 0.612 | 0.893 | 2.221 | 0.043 | 1.3191 | 0.395 / 0.129 |
 
-Limits: t_park <= 1 us, lv peak <= 1.6 V, PHI peak from 100 ns after PD <= 0.12 V. What failed: nothing.
-The lv peak at phase 1 (PD while CLK is high) is TAP and REFF together, for under 1 ns, at the comparator's
-reset when RUN falls: the same common-mode step of 0.45 to 0.5 V at every CKC falling edge while regulating
-(typ, phase 1 run, 12 to 16 us: up to 1.09 V, back at 0.61 V 5 ns later; TAP - REFF 0.6 and 1.9 mV from then on in
-the two cycles read, at 12.0 and 13.0 us).
-At the other phases the lv peak is the dac's top tap T0 at its regulating level when PD rises. VOUT 2 us after PD is 0.8 mV under
-VDD (the 1 uA load through the park switch). idd_pd is the powerdown deck's (R1), not this sweep's.
-On 25b3885 (150 fF on TAP and REFF), phase 1 rerun alone (`signoff sim sweeps/pdentry.toml pdentry --corner C
---at phase=1`): t_park 0.288 / 0.473 us, TAP peak 0.680 / 0.656 V, lv peak 0.883 / 0.877 V (T0), PHI peak from
-+100 ns 0.23 / 0.0001 mV (fast / slow). The whole sweep was not rerun on 25b3885.
+Limits: t_park <= 1 us, lv peak <= 1.6 V, PHI peak from 100 ns after PD <= 0.12 V. What failed: nothing. The lv
+peak is the dac's top tap T0 at its regulating level when PD rises (0.88 to 0.89 V); TAP peaks at phase 1 (PD
+while CLK is high) at the comparator's reset as RUN falls, 0.65 to 0.68 V. The park time here (VOUT within
+20 mV of VDD, the 1 uA load on) is 0.44 / 0.61 / 0.38 us at typ / slow / fast, against 0.34 / 0.47 / 0.29 us with
+the 0.4 um park switch.
 
 ## Hand-over (design review R8)
 
