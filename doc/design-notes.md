@@ -298,6 +298,11 @@ and code's longest cycles (the measure's 6, one before the first starts and one 
 alterparam and reset, and at fast ngspice ended silently in the second run. Each run now makes one ramp, set by
 its row's `at`.
 
+**Node names after the string subcircuit.** The PD-entry sweep's first run on this revision failed all nine runs
+with "no such vector" for v(xdut.xdac.t0): making the divider's string one subcircuit moved its taps to
+xdut.xdac.xmain.t0 to t7, and the deck still read the old names. Fix: the new names in `benches/pdentry.sp`; the
+rerun passed. The stress bench reads them under the new names too.
+
 ## Measurements
 
 **Sign and names of the pump bench's figures.** `iout` printed negative, since ngspice's i(V) is positive into the
