@@ -2,9 +2,10 @@ clock generator (tonpump_clkgen): gating, enable, non-overlap, RUN falling (desi
 * CLK 10 MHz, 50 %: rising edges (50 %) at 100.5 + 100 k ns, falling at 150.5 + 100 k ns (cycle k).
 * ABOVE is set 5 ns after rising edge k, as the comparator does: 1 for k = 0..9, 0 for k = 10..19, then
 * 0 1 0 0 1 1 0 1 1 1 0 0 for k = 20..31, then 0.
+* BANK high: P1B and P2B follow P1 and P2 (benches/clkgen_bank.sp checks them), and RUN low must stop them too.
 * RUN: low at t = 0 (the latches start cleared), high at 120 ns; falls mid-P1 at 3575 ns (k = 34), rises mid-CLK-high
 * at 3920 ns, falls mid-P2 at 4225 ns (k = 40's P2) and stays low to 6 us.
-* Loads: CKC 20 fF (comparator clock), P1 and P2 5 fF (driver inputs).
+* Loads: CKC 20 fF (comparator clock), P1, P2, P1B and P2B 5 fF (driver inputs).
 * Prints: n_edges_above (P1, P2 crossings of 10 % VDD while ABOVE = 1, k = 0..9), p_peak_above_v,
 * overlap_v (max of min(P1, P2) over the run), pattern_errors (P1 mid-low-half and P2 mid-next-high-half against
 * not ABOVE, k = 0..33), n_cycles_above0 (of the 10 cycles with ABOVE = 0, k = 10..19, those with P1 alone
@@ -20,13 +21,16 @@ VCLK clk 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 VRUN run 0 pwl(0 0 120n 0 121n {vdd} 3575n {vdd} 3576n 0 3920n 0 3921n {vdd} 4225n {vdd} 4226n 0)
 VABV above 0 pwl(0 {vdd} 1105n {vdd} 1106n 0 2205n 0 2206n {vdd} 2305n {vdd} 2306n 0 2505n 0 2506n {vdd}
 + 2705n {vdd} 2706n 0 2805n 0 2806n {vdd} 3105n {vdd} 3106n 0)
-XDUT clk run above ckc p1 p2 vdd 0 tonpump_clkgen
+VBANK bank 0 {vdd}
+XDUT clk run above bank ckc p1 p2 p1b p2b vdd 0 tonpump_clkgen
 CCKC ckc 0 20f
 CP1 p1 0 5f
 CP2 p2 0 5f
+CP1B p1b 0 5f
+CP2B p2b 0 5f
 
 .option method=gear reltol=1e-4
-.save v(clk) v(run) v(ckc) v(p1) v(p2) i(vdd)
+.save v(clk) v(run) v(ckc) v(p1) v(p2) v(p1b) v(p2b) i(vdd)
 .tran 0.05n 6u 0 0.2n
 .control
 run
@@ -145,7 +149,7 @@ echo "t_off_p2_ns = $&t_off_p2_ns"
 let w = ((time ge 3590e-9) and (time le 3920e-9)) or (time ge 4240e-9)
 let ww = w[1,$&n1]
 let n_toggle_runlow = 0
-foreach nd ckc p1 p2
+foreach nd ckc p1 p2 p1b p2b
   foreach th lo hi
     let bb = v($nd) gt $th
     let dd = abs(bb[1,$&n1] - bb[0,$&n2])

@@ -34,7 +34,9 @@ Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
 Vref vrefs 0 0.6
 Rref vrefs vref 10k
 
-Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+* BANK tied low: bank A alone
+Rbank bank 0 1k
+Xdut vdd 0 clk vref pd code2 code1 code0 bank vout ready tonpump
 
 * switch gates: 20 pF and the load current
 Cgate vout 0 20p

@@ -28,7 +28,7 @@ Xna gb0 clk run vdd 0 sg13g2_nand2_1
 Xia ckund gb0 vdd 0 sg13g2_inv_1
 
 .subckt hcopy CLK RUN CKSEL CKC ABOVE VOUT PO VREF PARK SEL7 SEL0 TAP GDRV GCMP VDD VSS
-Xgen CLK RUN VSS CKC P1 P2 VDD VSS tonpump_clkgen
+Xgen CLK RUN VSS VSS CKC P1 P2 P1B P2B VDD VSS tonpump_clkgen
 Xdrv P1 P2 PHI1 PHI2 VDD GDRV tonpump_clkdrv
 Xpump PHI1 PHI2 PO N1 N2 N3 N4 N5 VDD VSS tonpump_pump
 Xsub VDD N1 N2 N3 N4 N5 PO VSS tonpump_pumpsub

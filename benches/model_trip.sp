@@ -30,7 +30,7 @@ vsel6 sel6 0 {vdd*(code == 6)}
 vsel7 sel7 0 {vdd*(code == 7)}
 vramp vout 0 pwl(0 {centre + 0.005} {tramp} {centre + 0.005 - rate*tramp})
 xbclk clk clki vdd 0 sg13g2_buf_2
-xclkgen clk run vdd ckc p1 p2 vdd 0 tonpump_clkgen
+xclkgen clk run vdd 0 ckc p1 p2 p1b p2b vdd 0 tonpump_clkgen
 xpark park vout strtop vdd 0 tonpump_park
 xdac strtop vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tap reff vdd 0 tonpump_dac
 xcomp tap reff ckc above vdd 0 tonpump_comp

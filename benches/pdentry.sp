@@ -31,7 +31,9 @@ Rref vrefs vref 10k
 Vcode2 code2 0 {vdd*floor(code/4)}
 Vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
-Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+* BANK tied low: bank A alone
+Rbank bank 0 1k
+Xdut vdd 0 clk vref pd code2 code1 code0 bank vout ready tonpump
 * the switch gates: 20 pF and the load current
 Cgate vout 0 20p
 Iload vout 0 {iload}

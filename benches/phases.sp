@@ -10,7 +10,7 @@ Xbclk clk clki vdd 0 sg13g2_buf_2
 * RUN high, ABOVE low: a pump cycle every CLK cycle
 Xbrun run vdd vdd 0 sg13g2_buf_2
 Xbabv above 0 vdd 0 sg13g2_buf_2
-Xgen clk run above ckc p1 p2 vdd 0 tonpump_clkgen
+Xgen clk run above 0 ckc p1 p2 p1b p2b vdd 0 tonpump_clkgen
 Ccomp ckc 0 20f
 Xdrv p1 p2 phi1 phi2 vdd 0 tonpump_clkdrv
 Xpump phi1 phi2 vout n1 n2 n3 n4 n5 vdd 0 tonpump_pump

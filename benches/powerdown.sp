@@ -4,7 +4,7 @@ tonpump powerdown: supply current with PD high, CLK running, the load current so
 * its root while PD is high, so only CLK's own input pin toggles. The current is taken from a transient, never
 * from an operating point (a failed one would silently become a transient and leave latches undefined): PD is high
 * from t = 0 and the mean is over 2 to 4 us, whole CLK cycles (20), after the start has settled.
-.param code=5
+.param code=5 bank=0
 .include $ROOT/ip/tonpump.spice
 .include $ROOT/build/rtl/tonpump_seq_cells.spice
 
@@ -18,13 +18,16 @@ Xbpd pd pdi vtile 0 sg13g2_buf_2
 Xbc2 code2 code2i vtile 0 sg13g2_buf_2
 Xbc1 code1 code1i vtile 0 sg13g2_buf_2
 Xbc0 code0 code0i vtile 0 sg13g2_buf_2
+Xbbank bank banki vtile 0 sg13g2_buf_2
 * VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
 Vref vrefs 0 0.6
 Rref vrefs vref 10k
 Vcode2 code2i 0 {vdd*floor(code/4)}
 Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
-Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+* BANK (0: bank A alone, the locked row's mode)
+Vbank banki 0 {vdd*bank}
+Xdut vdd 0 clk vref pd code2 code1 code0 bank vout ready tonpump
 Xseqcells clk pd xdut.above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
 + c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
 Vi_seq vdd vdd_seq 0

@@ -1,9 +1,9 @@
 tonpump powerup: VDD ramped from 0 V in tramp with PD high and CLK running (design review R10)
 * One ramp a run (the rows' at sets tramp: 1 us and 10 us); figures:
 *   dv_peak_mv  peak VDD - VOUT (mV): MPARK's drain (p+ on VDD) over its n-well (VOUT) forward-biased
-*   qc_park_pc  collector charge of MPARK's drain PNP into the substrate (pC), XQPARK in tonpump_pumpsub
+*   qc_park_pc  collector charge of MPARK's drain PNP into the substrate (pC), XQPARK in tonpump_parksub
 *   ic_park_peak_na  its peak collector current (nA)
-*   qc_sub_pc   collector charge of all seven pumpsub PNPs (pC): the pump's diodes and MPARK's drain
+*   qc_sub_pc   collector charge of every substrate PNP (pC): both banks' diodes and MPARK's drain
 *   dv_end_mv   VOUT - VDD 10 us after the ramp's end (mV; R10 asks for 20 mV at most either way)
 *
 * The sequencer on a ramping supply: the d_cosim bridges of ip/tonpump.spice have thresholds and levels fixed to
@@ -32,11 +32,15 @@ Bref vref 0 v = min(0.6, v(vdd))
 * ---- the macro, leaf by leaf as in ip/tonpump.spice; the sequencer as cells ----
 Xseq clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready vdd 0
 + tonpump_seq_cells
-Xclkgen clk run above ckc p1 p2 vdd 0 tonpump_clkgen
+Xclkgen clk run above 0 ckc p1 p2 p1b p2b vdd 0 tonpump_clkgen
 Xclkdrv p1 p2 phi1 phi2 vdd 0 tonpump_clkdrv
+Xclkdrvb p1b p2b phi1b phi2b vdd 0 tonpump_clkdrv
 Xpump phi1 phi2 vout n1 n2 n3 n4 n5 vdd 0 tonpump_pump
 * pumpsub's collectors on their own ground through a probe, for the substrate charge
 Xpumpsub vdd n1 n2 n3 n4 n5 vout sub tonpump_pumpsub
+Xpumpb phi1b phi2b vout n1b n2b n3b n4b n5b vdd 0 tonpump_pump
+Xpumpsubb vdd n1b n2b n3b n4b n5b vout sub tonpump_pumpsub
+Xparksub vdd vout sub tonpump_parksub
 Vsub sub 0 0
 Xreservoir vout 0 tonpump_reservoir
 Xpark park vout strtop vdd 0 tonpump_park
@@ -46,6 +50,9 @@ Xcomp tap reff ckc above vdd 0 tonpump_comp
 CWVOUT vout 0 50f
 CWPHI1 phi1 0 30f
 CWPHI2 phi2 0 30f
+CWPHI1B phi1b 0 30f
+CWPHI2B phi2b 0 30f
+CWVOUTB vout 0 25f
 * the switch gates: 20 pF, no load current in power-down
 Cgate vout 0 20p
 
@@ -56,11 +63,11 @@ Cgate vout 0 20p
 * the whole-macro decks' options (abstol, vntol, cshunt: see benches/powerdown.sp)
 .option method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 vntol=1e-5 cshunt=1e-15
 .control
-save v(vdd) v(vout) i(vsub) @q.xpumpsub.xqpark.qpnpmpa[ic]
+save v(vdd) v(vout) i(vsub) @q.xparksub.xqpark.qpnpmpa[ic]
 run
 let dv = v(vdd) - v(vout)
 meas tran dvmax max dv
-let icp = @q.xpumpsub.xqpark.qpnpmpa[ic]
+let icp = @q.xparksub.xqpark.qpnpmpa[ic]
 let t_stop = time[length(time) - 1]
 let t_end = t_stop - 0.2e-6
 meas tran qpark integ icp from=0 to=$&t_stop

@@ -7,7 +7,7 @@ tonpump setpoint: the whole macro regulating from PD falling, then the sequencer
 *   slow, 1.08 V:  1.5 V  7.55 / 1.1   2.2 V 13.75 / 0.7   2.2 V at 2 uA 14.55 / 0.45
 *   typ, 1.2 V:    1.5 V  6.05 / 1.9   2.2 V  9.75 / 1.4   2.0 V  8.55 / 1.5
 *   fast, 1.32 V:  1.5 V  5.05 / 2.9   2.2 V  7.75 / 2.2
-.param code=5 iload=1u
+.param code=5 iload=1u bank=0
 .param tstop={vdd < 1.14 ? (code < 4 ? 17u : (iload > 1.5u ? 18.5u : 21u)) : vdd < 1.26 ? (code < 4 ? 22.5u : 22u) : (code < 4 ? 29u : 26u)}
 .include $ROOT/ip/tonpump.spice
 * subcircuit definitions only, for the second circuit below
@@ -28,12 +28,15 @@ Rc0 code0i code0 1k
 Vcode2 code2i 0 {vdd*floor(code/4)}
 Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
+* BANK static, as CODE (0: bank A alone, the locked rows' mode)
+Rbank banki bank 1k
+Vbank banki 0 {vdd*bank}
 
 * VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
 Vref vrefs 0 0.6
 Rref vrefs vref 10k
 
-Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+Xdut vdd 0 clk vref pd code2 code1 code0 bank vout ready tonpump
 
 * switch gates: 20 pF and the load current through a probe
 Cgate vout 0 20p

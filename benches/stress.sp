@@ -32,7 +32,9 @@ Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
 * VREF from a 10 kOhm source (the datasheet's bound on the reference's source)
 Vref vrefs 0 0.6
 Rref vrefs vref 10k
-Xdut vdd vss clk vref pd code2 code1 code0 vout ready tonpump
+* BANK tied low: bank A alone
+Rbank bank vss 1k
+Xdut vdd vss clk vref pd code2 code1 code0 bank vout ready tonpump
 * the switch gates: 20 pF and the load current
 Cgate vout 0 20p
 Iload vout 0 {iload}

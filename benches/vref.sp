@@ -21,7 +21,7 @@ xbclk clk clki vtile 0 sg13g2_buf_2
 * the macro's clkgen gives CKC, RUN high. Its own ABOVE input is held high, so that P1 and P2 stay low: the
 * comparator sees the macro's CKC edge and delay without the pump's cost
 vrun run 0 {vdd}
-xclkgen clk run vdd ckc p1 p2 vdd 0 tonpump_clkgen
+xclkgen clk run vdd 0 ckc p1 p2 p1b p2b vdd 0 tonpump_clkgen
 * VOUT from the target - 60 mV to the target + 80 mV over 17.5 us: 0.8 mV a decision at the output
 vout vout 0 pwl(0 {target - 0.06} 17.5u {target + 0.08})
 * the output's load, drawn from the ramp's source: it changes nothing here, and keeps {iload} in the deck

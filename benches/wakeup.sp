@@ -3,7 +3,7 @@ tonpump wakeup: the whole macro from PD falling at code 2.0 V, until the cycle-a
 * prints t_wake: from PD falling to the start of the first regulation cycle after which every cycle-averaged
 * VOUT lies within 2 % of the final value (the mean of the last 10 us), and vfinal (V).
 * The sequencer acts through d_cosim; its standard cells are not needed here (no current figure).
-.param code=5 iload=1u
+.param code=5 iload=1u bank=0
 .param tstop={vdd < 1.14 ? 21u : vdd < 1.26 ? 19u : 18u}
 .include $ROOT/ip/tonpump.spice
 
@@ -24,7 +24,10 @@ Rref vrefs vref 10k
 Vcode2 code2i 0 {vdd*floor(code/4)}
 Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
-Xdut vdd 0 clk vref pd code2 code1 code0 vout ready tonpump
+* BANK static, as CODE (0: bank A alone, the locked rows' mode)
+Rbank banki bank 1k
+Vbank banki 0 {vdd*bank}
+Xdut vdd 0 clk vref pd code2 code1 code0 bank vout ready tonpump
 * the switch gates: 20 pF and the load current
 Cgate vout 0 20p
 Iload vout 0 {iload}

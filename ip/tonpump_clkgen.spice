@@ -1,5 +1,5 @@
-* tonpump_clkgen: gated clock, pump enable latches, non-overlapping phases, delayed comparator clock
-.subckt tonpump_clkgen CLK RUN ABOVE CKC P1 P2 VDD VSS
+* tonpump_clkgen: gated clock, pump enable latches, non-overlapping phases (two banks), delayed comparator clock
+.subckt tonpump_clkgen CLK RUN ABOVE BANK CKC P1 P2 P1B P2B VDD VSS
 
 * ---- gated clock GK, GB0 = NAND(CLK, RUN) ----
 * RUN next to the output: with RUN low, CLK only toggles G_X, which sits at VSS
@@ -84,4 +84,65 @@ XP7 N2B N2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XP8 N2B N2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XP9 P2 N2B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XP10 P2 N2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* ---- second bank: P1B, P2B = P1, P2 of an enabled cycle while BANK is high ----
+* BANK is taken beside EN, on the same GK edges, by a copy of the L1/L2 pair whose data is EN and BANK; its
+* NORs are copies of P1's and P2's, so every edge of P1B and P2B is framed by GK and GB0 exactly as P1's and
+* P2's are, and a BANK change starts or ends bank B at a whole cycle
+XK1 BANKN BANK VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XK2 BANKN BANK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* L1B, open while GK high: AB = not ABOVE and BANK (a clocked NOR2 in place of L1's clocked inverter)
+XLB1 LB_P1 ABOVE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XLB2 LB_P2 BANKN LB_P1 VDD sg13_lv_pmos w=0.3u l=0.13u
+XLB3 AB GB0 LB_P2 VDD sg13_lv_pmos w=0.3u l=0.13u
+XLB4 AB GK LB_N VSS sg13_lv_nmos w=0.15u l=0.13u
+XLB5 LB_N ABOVE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XLB6 LB_N BANKN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* L1BN = NAND(AB, RUN): RUN low clears
+XLB7 L1BN AB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XLB8 L1BN RUN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XLB9 L1BN AB LB_X VSS sg13_lv_nmos w=0.15u l=0.13u
+XLB10 LB_X RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* keeper, as L1's
+XLB11 AB L1BN VDD VDD sg13_lv_pmos w=0.15u l=1.5u
+XLB12 AB L1BN VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+
+* L2B, open while GK low: L2B = L1B
+XMB1 MB_P L1BN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMB2 BB GK MB_P VDD sg13_lv_pmos w=0.3u l=0.13u
+XMB3 BB GB0 MB_N VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB4 MB_N L1BN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB5 L2BN BB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMB6 L2BN RUN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMB7 L2BN BB MB_X VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB8 MB_X RUN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMB9 BB L2BN VDD VDD sg13_lv_pmos w=0.15u l=1.5u
+XMB10 BB L2BN VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+
+* P1B = NOR3(P2B, GK, L1BN), as P1
+XNB1 NB1_A P2B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNB2 NB1_B GK NB1_A VDD sg13_lv_pmos w=0.15u l=0.13u
+XNB3 NB1_C L1BN NB1_B VDD sg13_lv_pmos w=0.15u l=0.13u
+XRNB1 NB1_C NB1 VSS rhigh w=0.5u l=150u
+XNB4 NB1 GK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNB5 NB1 L1BN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNB6 NB1 P2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNB7 NB1B NB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNB8 NB1B NB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNB9 P1B NB1B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB10 P1B NB1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* P2B = NOR3(P1B, GB0, L2BN), as P2
+XPB1 NB2_A P1B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPB2 NB2_B GB0 NB2_A VDD sg13_lv_pmos w=0.15u l=0.13u
+XPB3 NB2_C L2BN NB2_B VDD sg13_lv_pmos w=0.15u l=0.13u
+XRNB2 NB2_C NB2 VSS rhigh w=0.5u l=150u
+XPB4 NB2 GB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPB5 NB2 L2BN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPB6 NB2 P1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPB7 NB2B NB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPB8 NB2B NB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPB9 P2B NB2B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPB10 P2B NB2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends tonpump_clkgen

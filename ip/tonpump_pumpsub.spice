@@ -1,4 +1,4 @@
-* tonpump_pumpsub: the pump diodes' and the park switch's vertical PNPs (design review R3, R10); never drawn
+* tonpump_pumpsub: the pump diodes' vertical PNPs (design review R3), one instance a bank; never drawn
 * The MOS model returns the source-well junction current to the well; the kit's pnpMPA sends about half of it to
 * VSS, as in silicon. Emitter: the p+ source; base: its n-well; collector: VSS.
 .subckt tonpump_pumpsub VDD N1 N2 N3 N4 N5 VOUT VSS
@@ -9,6 +9,4 @@ XQ2 VSS N3 N2 pnpMPA a=4.08p p=24.68u
 XQ3 VSS N4 N3 pnpMPA a=4.08p p=24.68u
 XQ4 VSS N5 N4 pnpMPA a=4.08p p=24.68u
 XQ5 VSS VOUT N5 pnpMPA a=4.08p p=24.68u
-* emitter: MPARK's drain (R10), its VDD strip between two 8 um fingers, 8 um x 0.38 um (a = 3.04 pm2, p = 16.76 um)
-XQPARK VSS VOUT VDD pnpMPA a=3.04p p=16.76u
 .ends tonpump_pumpsub
