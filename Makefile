@@ -9,12 +9,13 @@ CONFIG     := signoff/tonpump.toml
 CONFIGS    := $(sort $(wildcard signoff/*.toml))
 PYTHON_EXE ?= $(PYTHON)
 RTL        := rtl/tonpump_seq.sv
-SEQ_PORTS  := clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready
+# the sequencer cells' subcircuit port order (v2spice): the decks' Xseq* lines follow it
+SEQ_PORTS  := clk pd above code2 code1 code0 bank park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready banken
 export TMPDIR ?= /tmp
 # the wakeup run at typ, one core (the run-time table in the README)
 RUN_MINUTES := 4
 
-.PHONY: all rtl pydeps run test pytest signoff pending clean layout layout-png handover powerup crossings pdentry r11 vref clkstop
+.PHONY: all rtl pydeps run test pytest signoff pending clean layout layout-png handover powerup crossings pdentry bank r11 vref clkstop
 
 # The Python packages the project imports (numpy: measure; matplotlib: plot; pytest: tests; cocotb: the
 # sequencer's bench), from PyPI when missing, so that `make run` and `make test` set themselves up on a fresh
@@ -108,6 +109,9 @@ crossings: rtl layout
 	signoff run sweeps/crossings.toml --out build/sweeps/crossings
 pdentry: rtl layout
 	signoff run sweeps/pdentry.toml --out build/sweeps/pdentry
+# the second bank's whole-macro rows (BANK = 1): wake-up peaks, ripple, supply current, BANK steps, 15 uA at slow
+bank: rtl layout
+	signoff run sweeps/bank.toml --out build/sweeps/bank
 # design review R11: the mismatch row's spread decomposed, 30 seeds each at typ
 r11: layout
 	signoff sim sweeps/r11_full.toml mismatch --samples 30 --out build/sweeps/r11/full

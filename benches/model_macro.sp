@@ -1,14 +1,15 @@
-model macro: the whole macro at code 2.0 V from PD falling, for the model's agreement row
-* As benches/wakeup.sp: kit buffers on CLK, PD and CODE, VREF through 10 kOhm, 20 pF and 1 uA on VOUT, the
+model macro: the whole macro from PD falling, for the model's agreement rows (code 2.0 V, 1 uA; BANK = 1 at 2.2 V, 15 uA)
+* As benches/wakeup.sp: kit buffers on CLK, PD and CODE, VREF through 10 kOhm, 20 pF and {iload} on VOUT, the
 * sequencer through d_cosim without its standard cells (no current figure here). Writes model_macro.raw; the model
 * bench takes the set point from it as tonpump/measure.py takes vavg, over whole regulation cycles after READY.
 * The model bench sets tstop from the model's READY time and regulation cycle, 5 % added to each, so that the run
-* holds READY, the cycle under way and the whole cycles that the window needs.
+* holds READY, the cycle under way and the whole cycles that the window needs; with BANK = 1 that READY time
+* counts bank A's climb alone up to the sequencer's BANKEN (its first counted decision above, or 64 cycles).
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $STDCELLS
 .include $ROOT/ip/tonpump.spice
-.param code=5 iload=1u
+.param code=5 iload=1u bank=0
 .param tstop=26u
 
 Vdd vdd 0 {vdd}
@@ -26,8 +27,9 @@ Rref vrefs vref 10k
 Vcode2 code2i 0 {vdd*floor(code/4)}
 Vcode1 code1i 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
-* BANK tied low: bank A alone
-Rbank bank 0 1k
+* the BANK pad static through 1 kOhm, as CODE would be (0: bank A alone; 1: bank B once the sequencer joins it)
+Rbank banki bank 1k
+Vbank banki 0 {vdd*bank}
 Xdut vdd 0 clk vref pd code2 code1 code0 bank vout ready tonpump
 Cgate vout 0 20p
 Iload vout 0 {iload}

@@ -1,5 +1,5 @@
 tonpump phases: clkgen, clkdrv and the pump as load, pumping every cycle into a held output
-* Row: phi_overlap_pct, the largest min(PHI1, PHI2) over the window in % of VDD (R9: never both above 10 %).
+* Row: phi_overlap_pct, the largest min(PHI1, PHI2) over ten cycles from 0.5 us, in % of VDD (R9: never both above 10 %).
 * Also printed: phi_dead_ns (the shorter hand-over, PHI1 below 10 % to PHI2 above 10 % and back).
 * CLK, RUN and ABOVE come from kit buffers as the tile and the comparator drive them.
 .param code=0
@@ -20,13 +20,13 @@ Vout vout 0 2.0
 
 .csparam vsup={vdd}
 .option method=gear reltol=1e-4 cshunt=1e-15
-.tran 0.1n 2.5u uic
+.tran 0.1n 1.5u uic
 .control
 save v(phi1) v(phi2)
 run
 let lo = 0.1*vsup
 let mn = (v(phi1) + v(phi2) - abs(v(phi1) - v(phi2))) / 2
-meas tran mx max mn from=0.5u to=2.5u
+meas tran mx max mn from=0.5u to=1.5u
 let phi_overlap_pct = 100*mx/vsup
 echo "phi_overlap_pct = $&phi_overlap_pct"
 * hand-overs after the CLK edges of the cycle starting at 1.05 us

@@ -28,8 +28,8 @@ Vcode0 code0i 0 {vdd*(code - 2*floor(code/2))}
 * BANK (0: bank A alone, the locked row's mode)
 Vbank banki 0 {vdd*bank}
 Xdut vdd 0 clk vref pd code2 code1 code0 bank vout ready tonpump
-Xseqcells clk pd xdut.above code2 code1 code0 c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
-+ c_sel0 c_ready vdd_seq 0 tonpump_seq_cells
+Xseqcells clk pd xdut.above code2 code1 code0 bank c_park c_run c_sel7 c_sel6 c_sel5 c_sel4 c_sel3 c_sel2 c_sel1
++ c_sel0 c_ready c_banken vdd_seq 0 tonpump_seq_cells
 Vi_seq vdd vdd_seq 0
 * the switch gates only: no load current source in power-down
 Cgate vout 0 20p

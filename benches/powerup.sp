@@ -30,9 +30,10 @@ Bcode0 code0 0 v = v(vdd)*(code - 2*floor(code/2))
 Bref vref 0 v = min(0.6, v(vdd))
 
 * ---- the macro, leaf by leaf as in ip/tonpump.spice; the sequencer as cells ----
-Xseq clk pd above code2 code1 code0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready vdd 0
+* BANK low (bank A alone); clkgen's BANK is the cells' BANKEN, as in ip/tonpump.spice
+Xseq clk pd above code2 code1 code0 0 park run sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ready banken vdd 0
 + tonpump_seq_cells
-Xclkgen clk run above 0 ckc p1 p2 p1b p2b vdd 0 tonpump_clkgen
+Xclkgen clk run above banken ckc p1 p2 p1b p2b vdd 0 tonpump_clkgen
 Xclkdrv p1 p2 phi1 phi2 vdd 0 tonpump_clkdrv
 Xclkdrvb p1b p2b phi1b phi2b vdd 0 tonpump_clkdrv
 Xpump phi1 phi2 vout n1 n2 n3 n4 n5 vdd 0 tonpump_pump

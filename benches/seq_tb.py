@@ -13,19 +13,20 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
-from tonpump.model import C_OUT, I_LOAD, NOMINAL, VREF, droop, tap_ratio, target, transfer
+from tonpump.model import C_OUT, I_LOAD, NOMINAL, VREF, droop, tap_ratio, target, transfer, with_bank
 
 PERIOD_NS = 100              # CLK, 10 MHz
 DECIDE_NS = 20               # comparator resolves after CLK rises
 VDD = 1.2                    # nominal supply
 READY_CYCLES = 32
+JOIN_CYCLES = 64             # bank B's time-out: gated-clock edges with RUN high
 IGNORED_DECISIONS = 2
 OFFSET_SIGMA = 4e-3          # comparator offset at TAP, the plan's sigma
 SEED = 20261223
 TOLERANCE = 0.04             # cycle average against the set point
 READY_LIMIT = 400            # edges from release to READY, worst code
 NO_READY_CYCLES = 200        # edges with VREF missing in which READY must stay low
-OUTPUTS = ("park", "run", "sel", "ready")
+OUTPUTS = ("park", "run", "sel", "ready", "banken")
 
 # The kit's flip-flops and clock gate: on a gate netlist their clock pins are the sequencer's clock.
 FLOP_CELL = re.compile(r"sg13g2_(s?df|dl)")
@@ -55,6 +56,9 @@ class Loop:
     a counted ABOVE = 0 is `counted_at`; READY must be low after edge counted_at + 31 and high after
     counted_at + 32. `reference` is VREF as the comparator sees it (0 V: the pin left open); `forced` lists
     counted decisions to drive in place of the comparator's, in order, before it takes over again.
+    Bank B joins at counted_at, or JOIN_CYCLES edges after `run_from` (the edge after which RUN is first seen
+    high) if that comes first: from then until PD, BANKEN must equal BANK, and before it be low. Bank B, when
+    BANKEN is high at CLK falling, doubles the cycle's transfer (with_bank).
     """
 
     def __init__(self, dut, seed: int = SEED):
@@ -75,6 +79,8 @@ class Loop:
         self.below_at: int | None = None     # edge that took the first counted ABOVE = 0
         self.counted_at: int | None = None
         self.ready_at: int | None = None
+        self.run_from: int | None = None     # edge after which RUN was first seen high
+        self.banken_at: int | None = None    # edge after which BANKEN was first seen high
         self.ready_held = False       # READY high through the last whole cycle
         self.averages: list[tuple[int, int, float]] = []   # (edge, code, cycle average) with READY held
         self.errors: list[str] = []
@@ -87,6 +93,8 @@ class Loop:
         self.below_at = None
         self.counted_at = None
         self.ready_at = None
+        self.run_from = None
+        self.banken_at = None
         self.ready_held = False
 
     def release(self):
@@ -95,6 +103,14 @@ class Loop:
         self.below_at = None
         self.counted_at = None
         self.ready_at = None
+        self.run_from = None
+        self.banken_at = None
+
+    def joined_at(self) -> int | None:
+        """The edge at which bank B joins: the first counted ABOVE past a below, or the time-out."""
+        edges = [e for e in (self.counted_at, None if self.run_from is None else self.run_from + JOIN_CYCLES)
+                 if e is not None]
+        return min(edges) if edges else None
 
     def error(self, text: str):
         self.errors.append(f"edge {self.edge}, {now_ps() / 1000:.1f} ns: {text}")
@@ -150,14 +166,16 @@ class Loop:
             if bit(dut.park) != 0:
                 self.vout, self.parked = VDD, True
             elif bit(dut.run) == 1 and self.driven == 0:
-                self.vout += transfer(self.vout, VDD, NOMINAL, C_OUT)
+                banks = 1 if bit(dut.banken) == 1 else 0
+                self.vout += transfer(self.vout, VDD, with_bank(NOMINAL, banks), C_OUT)
 
     # ---- expected outputs, once a cycle ----
     def check(self):
         dut = self.dut
-        park, run, ready = bit(dut.park), bit(dut.run), bit(dut.ready)
-        if None in (park, run, ready):
-            self.error(f"undefined output: PARK {dut.park.value}, RUN {dut.run.value}, READY {dut.ready.value}")
+        park, run, ready, banken = bit(dut.park), bit(dut.run), bit(dut.ready), bit(dut.banken)
+        if None in (park, run, ready, banken):
+            self.error(f"undefined output: PARK {dut.park.value}, RUN {dut.run.value}, READY {dut.ready.value}, "
+                       f"BANKEN {dut.banken.value}")
             return
         code = dut.code.value.to_unsigned()
         if self.code_of_sel() != code:
@@ -165,9 +183,23 @@ class Loop:
         if park != 1 - run:
             self.error(f"PARK {park} with RUN {run}")
         if self.released_at is None:
-            if (park, run, ready) != (1, 0, 0):
-                self.error(f"in PD: PARK {park}, RUN {run}, READY {ready}")
+            if (park, run, ready, banken) != (1, 0, 0, 0):
+                self.error(f"in PD: PARK {park}, RUN {run}, READY {ready}, BANKEN {banken}")
             return
+        if run and self.run_from is None:
+            self.run_from = self.edge
+        joined_at = self.joined_at()
+        joined = joined_at is not None and self.edge >= joined_at
+        expected = int(joined and bit(dut.bank) == 1)
+        if banken != expected:
+            if joined_at is None:
+                where = "RUN not yet high" if self.run_from is None else \
+                    f"{self.edge - self.run_from} edges with RUN high, no counted ABOVE past a below"
+            else:
+                where = f"{self.edge - joined_at:+d} edges from the join"
+            self.error(f"BANKEN {banken} with BANK {dut.bank.value}, expected {expected} ({where})")
+        if banken and self.banken_at is None:
+            self.banken_at = self.edge
         since = self.edge - self.released_at
         if since >= 2 and not run:
             self.error(f"RUN low {since} edges after PD fell")
@@ -194,6 +226,7 @@ class Watch:
         self.toggles: list[tuple[int, str]] = []
         self.pd: list[tuple[int, int | None]] = []
         self.ready: list[tuple[int, int | None]] = []
+        self.banken: list[tuple[int, int | None]] = []
         self.clk_falls: list[int] = []
         self.undefined: list[str] = []
 
@@ -202,6 +235,7 @@ class Watch:
             cocotb.start_soon(self._toggle(name, net))
         cocotb.start_soon(self._level(self.dut.pd, self.pd))
         cocotb.start_soon(self._level(self.dut.ready, self.ready))
+        cocotb.start_soon(self._level(self.dut.banken, self.banken))
         cocotb.start_soon(self._falls())
         if outputs:
             for name in OUTPUTS:
@@ -275,11 +309,12 @@ def clock_nets(dut) -> list[tuple[str, object]]:
     return nets
 
 
-async def start(dut, code: int = 0, seed: int = SEED, outputs: bool = True) -> tuple[Loop, Watch]:
-    """PD high, CODE set, ABOVE undefined, CLK running; four cycles in PD."""
+async def start(dut, code: int = 0, seed: int = SEED, outputs: bool = True, bank: int = 0) -> tuple[Loop, Watch]:
+    """PD high, CODE and BANK set, ABOVE undefined, CLK running; four cycles in PD."""
     loop = Loop(dut, seed)
     loop.power_down()
     dut.code.value = code
+    dut.bank.value = bank
     dut.above.value = Logic("X")
     watch = Watch(dut)
     watch.start(outputs)
@@ -335,6 +370,7 @@ async def reset_no_x(dut):
     loop = Loop(dut)
     loop.power_down()
     dut.code.value = 2
+    dut.bank.value = 0
     dut.above.value = Logic("X")
     await ReadOnly()
     extra = [f"at t = 0: {name} = {getattr(dut, name).value}" for name in OUTPUTS
@@ -605,4 +641,201 @@ async def regulation_every_code(dut):
         errors, summary = regulation_errors(loop, code, first)
         extra += errors
         dut._log.info("offset %+.2f mV at TAP; %s", loop.offset * 1e3, summary)
+    verdict(loop, watch, extra)
+
+
+# ---- bank B joins late (design review R22) ----
+
+async def until_banken(dut, loop: Loop, limit: int) -> bool:
+    """Run until the check after an edge has seen BANKEN high, at most `limit` edges."""
+    for _ in range(limit):
+        await RisingEdge(dut.clk)
+        await Timer(DECIDE_NS + 1, "ns")
+        if loop.banken_at is not None:
+            return True
+    return False
+
+
+@cocotb.test()
+async def bank_joins_after_first_above(dut):
+    """BANK high: BANKEN rises at the edge that takes the first counted ABOVE = 1 past an ABOVE = 0, not before."""
+    loop, watch = await start(dut, 3, bank=1)
+    extra = []
+    cases = [((1, 1), ()), ((1, 1), (0, 1)), ((1, 0), (1, 0, 1)), ((0, 1), (1, 1, 1, 0, 0, 0, 1)),
+             ((1, 1), (0, 0, 1, 0, 1)), ((None, None), ())]
+    for early, forced in cases:
+        loop.power_down()
+        await edges(dut, 3)
+        loop.early = list(early)
+        loop.forced = list(forced)
+        loop.release()
+        if not await until_ready(dut, loop):
+            extra.append(f"early {early}, forced {forced}: READY never rose")
+            continue
+        if loop.counted_at - loop.run_from >= JOIN_CYCLES:
+            extra.append(f"early {early}, forced {forced}: first counted ABOVE {loop.counted_at - loop.run_from} "
+                         "edges after RUN rose: the time-out, not the decision, joins: the case is not exercised")
+        if loop.banken_at != loop.counted_at:
+            extra.append(f"early {early}, forced {forced}: BANKEN rose at edge "
+                         f"{None if loop.banken_at is None else loop.banken_at - loop.released_at}, the first "
+                         f"counted ABOVE at edge {loop.counted_at - loop.released_at} after release")
+        dut._log.info("early %s, forced %s: first counted ABOVE %d edges after release, %d after the first below; "
+                      "BANKEN at edge %s", early, forced, loop.counted_at - loop.released_at,
+                      loop.counted_at - loop.below_at,
+                      None if loop.banken_at is None else loop.banken_at - loop.released_at)
+        await edges(dut, 5)
+    loop.early = [None, None]
+    verdict(loop, watch, extra)
+
+
+@cocotb.test()
+async def bank_join_time_out(dut):
+    """No counted ABOVE past a below (VREF missing: all above; a pump too weak: all below): BANKEN rises 64
+    gated-clock edges after RUN rose, not before, and stays high."""
+    loop, watch = await start(dut, 7, bank=1)
+    extra = []
+    for what in ("all above", "all below"):
+        loop.power_down()
+        await edges(dut, 3)
+        loop.early = [1, 1]
+        if what == "all above":
+            loop.reference = 0.0
+        else:
+            loop.forced = [0] * (JOIN_CYCLES + 20)
+        loop.release()
+        if not await until_banken(dut, loop, JOIN_CYCLES + 10):
+            extra.append(f"{what}: BANKEN never rose")
+            continue
+        if loop.counted_at is not None:
+            extra.append(f"{what}: a counted ABOVE past a below: the case is not exercised")
+        if loop.banken_at - loop.run_from != JOIN_CYCLES:
+            extra.append(f"{what}: BANKEN rose {loop.banken_at - loop.run_from} edges after RUN, "
+                         f"{JOIN_CYCLES} expected")
+        dut._log.info("%s: RUN at edge %d after release, BANKEN %d edges later", what,
+                      loop.run_from - loop.released_at, loop.banken_at - loop.run_from)
+        # it stays: through the rest of the forced decisions, VREF's return and READY
+        loop.reference = VREF
+        if not await until_ready(dut, loop):
+            extra.append(f"{what}: READY never rose once the decisions came")
+        await edges(dut, 10)
+    loop.early = [None, None]
+    loop.forced = []
+    verdict(loop, watch, extra)
+
+
+@cocotb.test()
+async def bank_low_keeps_banken_low(dut):
+    """BANK low: BANKEN stays low through a wake-up, the time-out, READY, a code change and PD."""
+    begun = now_ps()     # the watch's first reading, at this instant, is the last case's BANKEN
+    loop, watch = await start(dut, 0, bank=0)
+    extra = []
+    for reference, early in ((VREF, (None, None)), (0.0, (1, 1)), (VREF, (0, 1))):
+        loop.power_down()
+        await edges(dut, 3)
+        loop.reference = reference
+        loop.early = list(early)
+        loop.release()
+        await edges(dut, JOIN_CYCLES + 10)
+        loop.reference = VREF
+        if not await until_ready(dut, loop):
+            extra.append(f"VREF {reference} V at first: READY never rose")
+        # bank B would have joined here with BANK high: by the decision, or by the time-out with VREF missing
+        joined_at = loop.joined_at()
+        how = "time-out" if reference == 0.0 else "decision"
+        if joined_at is None or joined_at > loop.edge or (joined_at == loop.counted_at) != (how == "decision"):
+            extra.append(f"VREF {reference} V at first: no join by the {how}: the case is not exercised")
+        await edges(dut, 3)
+        dut.code.value = 4
+        await edges(dut, 20)
+        dut.code.value = 0
+        await Timer(37, "ns")
+    loop.power_down()
+    await edges(dut, 3)
+    highs = [f"{t / 1000:.1f} ns" for t, value in watch.banken if value != 0 and t > begun]
+    if highs:
+        extra.append(f"BANKEN {len(highs)} times not low with BANK low, the first at {highs[0]}")
+    loop.early = [None, None]
+    verdict(loop, watch, extra)
+
+
+@cocotb.test()
+async def pd_clears_banken(dut):
+    """PD raised with bank B joined (by the decision, by the time-out, after READY), CLK high or low: BANKEN
+    low at once; after the release it stays low until bank B joins again."""
+    loop, watch = await start(dut, 0, bank=1)
+    extra = []
+    for how in ("decision", "time-out", "after READY"):
+        for phase in (30, 70):     # PD rises with CLK high, CLK low
+            loop.power_down()
+            await edges(dut, 3)
+            loop.early = [1, 1]
+            loop.reference = 0.0 if how == "time-out" else VREF
+            loop.release()
+            if how == "after READY":
+                joined = await until_ready(dut, loop)
+                await edges(dut, 3)
+            else:
+                joined = await until_banken(dut, loop, JOIN_CYCLES + 10)
+                await edges(dut, 2)
+            if not joined or bit(dut.banken) != 1:
+                extra.append(f"{how}, PD at +{phase} ns: BANKEN {dut.banken.value} before PD: not exercised")
+                continue
+            if how == "decision" and loop.banken_at != loop.counted_at:
+                extra.append(f"{how}: BANKEN rose at edge {loop.banken_at}, the decision at {loop.counted_at}")
+            if how == "time-out" and loop.banken_at - loop.run_from != JOIN_CYCLES:
+                extra.append(f"{how}: BANKEN rose {loop.banken_at - loop.run_from} edges after RUN")
+            await RisingEdge(dut.clk)
+            await Timer(phase, "ns")
+            edge, t = loop.edge, now_ps()
+            loop.power_down()
+            await ReadOnly()
+            if bit(dut.banken) != 0 or loop.edge != edge or now_ps() != t:
+                extra.append(f"{how}, PD at +{phase} ns: BANKEN {dut.banken.value} at once")
+            await Timer(PERIOD_NS * 3, "ns")
+            # released again: low until the next join (the check after every edge)
+            loop.reference = VREF
+            loop.early = [None, None]
+            loop.release()
+            if not await until_ready(dut, loop):
+                extra.append(f"{how}, PD at +{phase} ns: no READY after the restart")
+            elif loop.banken_at != loop.counted_at:
+                extra.append(f"{how}, PD at +{phase} ns: BANKEN at edge {loop.banken_at} after the restart, the "
+                             f"decision at {loop.counted_at}")
+            await edges(dut, 2)
+    loop.early = [None, None]
+    verdict(loop, watch, extra)
+
+
+@cocotb.test()
+async def banken_follows_bank_after_ready(dut):
+    """After READY, the sequencer's clock stopped: BANKEN follows BANK up and down at once, and no clock toggles."""
+    loop, watch = await start(dut, 2, bank=0)
+    extra = []
+    for first in (0, 1):
+        loop.power_down()
+        dut.bank.value = first
+        await edges(dut, 3)
+        loop.release()
+        if not await until_ready(dut, loop):
+            extra.append(f"BANK {first}: READY never rose")
+            continue
+        await edges(dut, 3)
+        stopped_from = now_ps()
+        level = first
+        for k in range(8):
+            await Timer(17 + 23 * k, "ns")     # away from CLK's edges and the check after each rising one
+            level = 1 - level
+            dut.bank.value = level
+            await ReadOnly()
+            if bit(dut.banken) != level or bit(dut.ready) != 1:
+                extra.append(f"BANK {level} after READY (start {first}, change {k}): BANKEN {dut.banken.value}, "
+                             f"READY {dut.ready.value} at once")
+            await edges(dut, 4)
+        # bank B's cycles in the loop with BANK held high, then low
+        for level in (1, 0):
+            dut.bank.value = level
+            await edges(dut, 40)
+        toggles = watch.toggles_between(stopped_from, now_ps())
+        if toggles:
+            extra.append(f"BANK {first} at the start: {toggles} toggles of the sequencer's clock after READY")
     verdict(loop, watch, extra)

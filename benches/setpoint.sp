@@ -7,8 +7,15 @@ tonpump setpoint: the whole macro regulating from PD falling, then the sequencer
 *   slow, 1.08 V:  1.5 V  7.55 / 1.1   2.2 V 13.75 / 0.7   2.2 V at 2 uA 14.55 / 0.45
 *   typ, 1.2 V:    1.5 V  6.05 / 1.9   2.2 V  9.75 / 1.4   2.0 V  8.55 / 1.5
 *   fast, 1.32 V:  1.5 V  5.05 / 2.9   2.2 V  7.75 / 2.2
+* With BANK = 1 bank A climbs alone until the first decision above, and from then on each burst moves both
+* banks' charge, so a regulation cycle at 1 uA is about twice as long; the cycle average creeps up by 3 to 7 mV
+* over the first two-bank cycles, and the measure's window is the run's last 3 whole cycles (MIN_CYCLES_BANK, as
+* much charge as 6 of BANK = 0). READY / bank B's first burst / cycle starts after it / end, in us:
+*   fast, 1.32 V:  1.5 V  5.15 / 7.41 / 11.81, 17.51, 23.21, ~28.9 / 30 (the ripple row's run)
+*   typ, 1.2 V:    2.0 V  8.55 / 8.11 / 9.51, 11.81, 14.51, 17.31, ~20.1 / 22 (the supply-current row's, no cells)
+* (no row reads BANK = 1 at slow; a run there ends at 22 us)
 .param code=5 iload=1u bank=0
-.param tstop={vdd < 1.14 ? (code < 4 ? 17u : (iload > 1.5u ? 18.5u : 21u)) : vdd < 1.26 ? (code < 4 ? 22.5u : 22u) : (code < 4 ? 29u : 26u)}
+.param tstop={bank > 0.5 ? (vdd < 1.26 ? 22u : 30u) : vdd < 1.14 ? (code < 4 ? 17u : (iload > 1.5u ? 18.5u : 21u)) : vdd < 1.26 ? (code < 4 ? 22.5u : 22u) : (code < 4 ? 29u : 26u)}
 .include $ROOT/ip/tonpump.spice
 * subcircuit definitions only, for the second circuit below
 .include $ROOT/build/rtl/tonpump_seq_cells.spice
@@ -51,6 +58,7 @@ Iload vl 0 {iload}
 .csparam vtgt_c={1.5 + 0.1*code}
 .csparam vhc={vdd/2}
 .csparam code_c={code}
+.csparam bank_c={bank}
 .control
 save v(vout) v(clk) v(xdut.phi1) v(ready) v(pd) i(vdd) i(vload) i(v.xdut.vi_clkgen)
 + i(v.xdut.vi_clkdrv) i(v.xdut.vi_pump) i(v.xdut.vi_park) i(v.xdut.vi_dac) i(v.xdut.vi_comp)
@@ -106,10 +114,13 @@ echo "i_comp_ua = $&i_comp_ua"
 * on the same CLK, PD and CODE and on the macro's ABOVE, from t = 0 to 2 us after READY, where their clock is
 * gated and their current has settled to leakage and CLK's pin: the measure adds their mean from 0.5 us after
 * their own READY to the end to the macro's. Their ~670 transistors in the macro run made it 5 times longer.
-if code_c = 5
+* Not at BANK = 1: the cells' current does not depend on BANK, and the BANK = 0 run counts them.
+if (code_c = 5) & (bank_c = 0)
   let tstop_cells = t_ready + 2e-6
   set tstop_keep = $&tstop_cells
   shell sed -n -e /cells.spice/q -e wcells_header.sp run.sp
+  * the deck's BANK for the cells' BANK pin (the header holds it only where a row's at sets it)
+  echo .param bank=$&bank_c >> cells_header.sp
   shell cp $ROOT/benches/seqcells.cir $ROOT/build/rtl/tonpump_seq_cells.spice $ROOT/build/rtl/stdcells.spice .
   source seqcells.cir
   save v(c_ready) i(vi_seq)

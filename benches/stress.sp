@@ -1,7 +1,10 @@
 tonpump stress: the largest voltages across every device, over a wake-up at code 2.2 V and PD rising after it
 * Figures (V): the largest |VGS|, |VGD| and |VDS| over the run of every lv and every hv device of the macro
 * (lv_vgs, lv_vgd, lv_vds, hv_vgs, hv_vgd, hv_vds), and the pump diodes' largest reverse bias, drain over
-* source (vrev). Ratings: SG13G2 Process Specification, sections 2.1 to 2.5.
+* source (vrev; each bank's as vrev_a, vrev_b). With BANK low, bank B idles and its devices are checked too: with
+* BANK high it pumps in phase with bank A, on the same nodes' steps, so bank A's figures stand for it, and its
+* first edge after a long idle is the idlebank bench's (R21). Ratings: SG13G2 Process Specification, sections 2.1
+* to 2.5.
 * The device lists below hold each device's drain, gate and source nets, from ip/ and the drawn blocks'
 * extracted netlists (same nets); they must follow any change of a block's devices. The sequencer's standard
 * cells are left out: they sit between VDD and VSS only, and here the sequencer acts through d_cosim.
@@ -63,6 +66,14 @@ save v(ready) v(pd) v(clk) v(vdd) v(vout) v(vss) v(xdut.above) v(xdut.ckc) v(xdu
 + v(xdut.xdac.xmain.t6) v(xdut.xdac.xmain.t7) v(xdut.xdac.xreplica.t0) v(xdut.xdac.xreplica.t1)
 + v(xdut.xdac.xreplica.t2) v(xdut.xdac.xreplica.t3) v(xdut.xdac.xreplica.t4) v(xdut.xdac.xreplica.t5)
 + v(xdut.xdac.xreplica.t6) v(xdut.xdac.xreplica.t7)
++ v(xdut.banken) v(xdut.p1b) v(xdut.p2b) v(xdut.phi1b) v(xdut.phi2b) v(xdut.n1b) v(xdut.n2b) v(xdut.n3b) v(xdut.n4b)
++ v(xdut.n5b) v(xdut.xclkgen.bankn) v(xdut.xclkgen.lb_p1) v(xdut.xclkgen.lb_p2) v(xdut.xclkgen.ab)
++ v(xdut.xclkgen.lb_n) v(xdut.xclkgen.l1bn) v(xdut.xclkgen.lb_x) v(xdut.xclkgen.mb_p) v(xdut.xclkgen.bb)
++ v(xdut.xclkgen.mb_n) v(xdut.xclkgen.l2bn) v(xdut.xclkgen.mb_x) v(xdut.xclkgen.nb1_a) v(xdut.xclkgen.nb1_b)
++ v(xdut.xclkgen.nb1_c) v(xdut.xclkgen.nb1) v(xdut.xclkgen.nb1b) v(xdut.xclkgen.nb2_a) v(xdut.xclkgen.nb2_b)
++ v(xdut.xclkgen.nb2_c) v(xdut.xclkgen.nb2) v(xdut.xclkgen.nb2b) v(xdut.xclkdrvb.a1) v(xdut.xclkdrvb.a2)
++ v(xdut.xclkdrvb.an) v(xdut.xclkdrvb.ap) v(xdut.xclkdrvb.b1) v(xdut.xclkdrvb.b2) v(xdut.xclkdrvb.bn)
++ v(xdut.xclkdrvb.bp)
 run
 
 * drain, gate and source of every device, a line each, block by block as in the netlists
@@ -122,6 +133,53 @@ set lv = ( $lv
 + xdut.p2 xdut.xclkgen.n2b vdd
 + xdut.p2 xdut.xclkgen.n2b vss
 + )
+* clkgen, bank B's phases: BANK's inverter, the L1B/L2B pair and the phase NORs, XK1 to XPB10
+set lv = ( $lv
++ xdut.xclkgen.bankn xdut.banken vdd
++ xdut.xclkgen.bankn xdut.banken vss
++ xdut.xclkgen.lb_p1 xdut.above vdd
++ xdut.xclkgen.lb_p2 xdut.xclkgen.bankn xdut.xclkgen.lb_p1
++ xdut.xclkgen.ab xdut.xclkgen.gb0 xdut.xclkgen.lb_p2
++ xdut.xclkgen.ab xdut.xclkgen.gk xdut.xclkgen.lb_n
++ xdut.xclkgen.lb_n xdut.above vss
++ xdut.xclkgen.lb_n xdut.xclkgen.bankn vss
++ xdut.xclkgen.l1bn xdut.xclkgen.ab vdd
++ xdut.xclkgen.l1bn xdut.run vdd
++ xdut.xclkgen.l1bn xdut.xclkgen.ab xdut.xclkgen.lb_x
++ xdut.xclkgen.lb_x xdut.run vss
++ xdut.xclkgen.ab xdut.xclkgen.l1bn vdd
++ xdut.xclkgen.ab xdut.xclkgen.l1bn vss
++ xdut.xclkgen.mb_p xdut.xclkgen.l1bn vdd
++ xdut.xclkgen.bb xdut.xclkgen.gk xdut.xclkgen.mb_p
++ xdut.xclkgen.bb xdut.xclkgen.gb0 xdut.xclkgen.mb_n
++ xdut.xclkgen.mb_n xdut.xclkgen.l1bn vss
++ xdut.xclkgen.l2bn xdut.xclkgen.bb vdd
++ xdut.xclkgen.l2bn xdut.run vdd
++ xdut.xclkgen.l2bn xdut.xclkgen.bb xdut.xclkgen.mb_x
++ xdut.xclkgen.mb_x xdut.run vss
++ xdut.xclkgen.bb xdut.xclkgen.l2bn vdd
++ xdut.xclkgen.bb xdut.xclkgen.l2bn vss
++ xdut.xclkgen.nb1_a xdut.p2b vdd
++ xdut.xclkgen.nb1_b xdut.xclkgen.gk xdut.xclkgen.nb1_a
++ xdut.xclkgen.nb1_c xdut.xclkgen.l1bn xdut.xclkgen.nb1_b
++ xdut.xclkgen.nb1 xdut.xclkgen.gk vss
++ xdut.xclkgen.nb1 xdut.xclkgen.l1bn vss
++ xdut.xclkgen.nb1 xdut.p2b vss
++ xdut.xclkgen.nb1b xdut.xclkgen.nb1 vdd
++ xdut.xclkgen.nb1b xdut.xclkgen.nb1 vss
++ xdut.p1b xdut.xclkgen.nb1b vdd
++ xdut.p1b xdut.xclkgen.nb1b vss
++ xdut.xclkgen.nb2_a xdut.p1b vdd
++ xdut.xclkgen.nb2_b xdut.xclkgen.gb0 xdut.xclkgen.nb2_a
++ xdut.xclkgen.nb2_c xdut.xclkgen.l2bn xdut.xclkgen.nb2_b
++ xdut.xclkgen.nb2 xdut.xclkgen.gb0 vss
++ xdut.xclkgen.nb2 xdut.xclkgen.l2bn vss
++ xdut.xclkgen.nb2 xdut.p1b vss
++ xdut.xclkgen.nb2b xdut.xclkgen.nb2 vdd
++ xdut.xclkgen.nb2b xdut.xclkgen.nb2 vss
++ xdut.p2b xdut.xclkgen.nb2b vdd
++ xdut.p2b xdut.xclkgen.nb2b vss
++ )
 * clkdrv (extracted): both chains, XA1N to XB4P
 set lv = ( $lv
 + xdut.xclkdrv.a1 xdut.p1 vss
@@ -145,6 +203,29 @@ set lv = ( $lv
 + xdut.phi2 xdut.xclkdrv.bn vss
 + xdut.phi2 xdut.xclkdrv.bp vdd
 + )
+* bank B's clkdrv (extracted), as bank A's
+set lv = ( $lv
++ xdut.xclkdrvb.a1 xdut.p1b vss
++ xdut.xclkdrvb.a1 xdut.p1b vdd
++ xdut.xclkdrvb.a2 xdut.xclkdrvb.a1 vss
++ xdut.xclkdrvb.a2 xdut.xclkdrvb.a1 vdd
++ xdut.xclkdrvb.an xdut.xclkdrvb.a2 vss
++ xdut.xclkdrvb.an xdut.xclkdrvb.a2 vdd
++ xdut.xclkdrvb.ap xdut.xclkdrvb.a2 vss
++ xdut.xclkdrvb.ap xdut.xclkdrvb.a2 vdd
++ xdut.phi1b xdut.xclkdrvb.an vss
++ xdut.phi1b xdut.xclkdrvb.ap vdd
++ xdut.xclkdrvb.b1 xdut.p2b vss
++ xdut.xclkdrvb.b1 xdut.p2b vdd
++ xdut.xclkdrvb.b2 xdut.xclkdrvb.b1 vss
++ xdut.xclkdrvb.b2 xdut.xclkdrvb.b1 vdd
++ xdut.xclkdrvb.bn xdut.xclkdrvb.b2 vss
++ xdut.xclkdrvb.bn xdut.xclkdrvb.b2 vdd
++ xdut.xclkdrvb.bp xdut.xclkdrvb.b2 vss
++ xdut.xclkdrvb.bp xdut.xclkdrvb.b2 vdd
++ xdut.phi2b xdut.xclkdrvb.bn vss
++ xdut.phi2b xdut.xclkdrvb.bp vdd
++ )
 * pump (extracted): the six diodes XD0 to XD5, gate and well on the drain
 set lv = ( $lv
 + xdut.n1 xdut.n1 vdd
@@ -153,6 +234,15 @@ set lv = ( $lv
 + xdut.n4 xdut.n4 xdut.n3
 + xdut.n5 xdut.n5 xdut.n4
 + vout vout xdut.n5
++ )
+* bank B's pump (extracted), idle here: its diodes
+set lv = ( $lv
++ xdut.n1b xdut.n1b vdd
++ xdut.n2b xdut.n2b xdut.n1b
++ xdut.n3b xdut.n3b xdut.n2b
++ xdut.n4b xdut.n4b xdut.n3b
++ xdut.n5b xdut.n5b xdut.n4b
++ vout vout xdut.n5b
 + )
 * park (extracted): the PARKB inverter XMI1, XMI2
 set lv = ( $lv
@@ -316,9 +406,14 @@ echo "hv_vgs = $&hv_vgs"
 echo "hv_vgd = $&hv_vgd"
 echo "hv_vds = $&hv_vds"
 
-* pump diodes D0 to D5: reverse bias is the drain (downstream node, gate and well) over the source
+* pump diodes D0 to D5 of both banks: reverse bias is the drain (downstream node, gate and well) over the source
 let vrev = vecmax(max(max(max(v(xdut.n1) - v(vdd), v(xdut.n2) - v(xdut.n1)), max(v(xdut.n3) - v(xdut.n2),
 + v(xdut.n4) - v(xdut.n3))), max(v(xdut.n5) - v(xdut.n4), v(vout) - v(xdut.n5))))
+let vrevb = vecmax(max(max(max(v(xdut.n1b) - v(vdd), v(xdut.n2b) - v(xdut.n1b)), max(v(xdut.n3b) - v(xdut.n2b),
++ v(xdut.n4b) - v(xdut.n3b))), max(v(xdut.n5b) - v(xdut.n4b), v(vout) - v(xdut.n5b))))
+echo "vrev_a = $&vrev"
+echo "vrev_b = $&vrevb"
+let vrev = max(vrev, vrevb)
 echo "vrev = $&vrev"
 
 * the run itself: READY rose, PD rose after it, and the output was parked

@@ -53,6 +53,15 @@ foreach corner {slow fast} {
     report_checks -from \$enable_flop -to \$gate_enable -path_delay \$delay -scenes \$corner -format full_clock_expanded
   }
 }
+# BANKEN to clkgen, bounded in the SDC: settled before CLK falls, with clkgen's latch setup as margin. From the
+# flops (the joined flop, launched at CLK rising): the static BANK's path is in the whole report's slack
+foreach corner {slow fast} {
+  foreach delay {max min} {
+    puts "banken: \$corner \$delay"
+    report_checks -from [all_registers] -to [get_ports banken] -path_delay \$delay -scenes \$corner \
+      -format full_clock_expanded
+  }
+}
 EOF
 openroad -no_init -no_splash -exit "$work/corners.tcl" > "$work/corners.log" 2>&1 \
   || fail "the per-corner timing failed (log: $work/corners.log)"
@@ -68,9 +77,21 @@ gate=$(awk '/^gate enable: / {which = $3 " " $4; group = ""; next}
   || fail "no bounded path from the stopped flop to the root clock gate in $work/corners.log"
 read -r gate_slack gate_slow_max gate_slow_min gate_fast_max gate_fast_min <<< "$gate"
 echo "gate enable slack (ns): slow max $gate_slow_max min $gate_slow_min, fast max $gate_fast_max min $gate_fast_min"
+# each BANKEN report must start at a flop, reach the port captured at CLK falling, and hold its slack
+banken=$(awk '/^banken: / {which = $2 " " $3; fall = 0; port = 0; flop = 0; next}
+  which != "" && /^Startpoint: .*flip-flop/ {flop = 1}
+  which != "" && /clock clk \(fall edge\)/ {fall = 1}
+  which != "" && /banken \(out\)/ {port = 1}
+  which != "" && / slack \((MET|VIOLATED)\)/ {if (!fall || !port || !flop) exit 1; s[n++] = $1; which = ""}
+  END {if (n != 4) exit 1; w = s[0]; for (i = 1; i < 4; i++) if (s[i] + 0 < w + 0) w = s[i]
+    printf "%s %s %s %s %s\n", w, s[0], s[1], s[2], s[3]}' "$work/corners.log") \
+  || fail "no path from a flop to banken captured at CLK falling in $work/corners.log"
+read -r banken_slack banken_slow_max banken_slow_min banken_fast_max banken_fast_min <<< "$banken"
+echo "banken slack (ns): slow max $banken_slow_max min $banken_slow_min, fast max $banken_fast_max min $banken_fast_min"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "gate_enable_slack_ns = $gate_slack"
+echo "banken_slack_ns = $banken_slack"
 
 # ---- the kit's DRC deck on the GDS, one thread ----
 # Density (Mx.j, AFil.g, GFil.g, TMx.c) is the finished tile's, after its fill: left to the macro's top level.

@@ -4,9 +4,16 @@ current_design tonpump_seq
 set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# ABOVE settles within the CLK-low half; CODE is static
-set_input_delay  [expr 0.2 * $clk_period] -clock clk [get_ports {above code[*]}]
+# ABOVE settles within the CLK-low half; CODE and BANK are static
+set_input_delay  [expr 0.2 * $clk_period] -clock clk [get_ports {above code[*] bank}]
 set_output_delay [expr 0.2 * $clk_period] -clock clk [get_ports {park run sel[*] ready}]
+
+# BANKEN (from the `joined` flop, taken at CLK rising) goes to clkgen, whose L1B latch takes it beside EN and
+# closes at CLK falling: it must settle within the CLK-high half. Captured at CLK falling with the latch's setup
+# as the margin: a rising BANK was taken 1 ns before CLK fell and missed 0.5 ns before, at slow (clkgen alone,
+# 0.2 ns edges), so 2 ns. Its hold is the latch's closing after CLK falls, half a cycle from any BANKEN change.
+set banken_setup 2.0
+set_output_delay $banken_setup -clock clk -clock_fall [get_ports banken]
 set_load 0.02 [all_outputs]
 
 # PD clears every flop and closes the root clock gate without a clock

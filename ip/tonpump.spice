@@ -9,14 +9,17 @@
 .model seq_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
 + t_rise=1n t_fall=1n
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tonpump_seq_cosim.vvp"]
-Aseq_in [CLK PD ABOVE CODE2 CODE1 CODE0] [d_clk d_pd d_above d_code2 d_code1 d_code0] seq_a2d
-Aseq [d_clk d_pd d_above d_code2 d_code1 d_code0]
-+ [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready] seq_cosim
-Aseq_out [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready]
-+ [PARK RUN SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 READY] seq_d2a
+* the lists map MSB first onto tonpump_seq_cosim's din and dout (its header gives the bit order)
+* BANK, the pad, goes to the sequencer alone: bank B pumps on its BANKEN, once the climb is over (R22)
+Aseq_in [CLK PD ABOVE CODE2 CODE1 CODE0 BANK] [d_clk d_pd d_above d_code2 d_code1 d_code0 d_bank] seq_a2d
+Aseq [d_clk d_pd d_above d_code2 d_code1 d_code0 d_bank]
++ [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready d_banken] seq_cosim
+Aseq_out [d_park d_run d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ready d_banken]
++ [PARK RUN SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 READY BANKEN] seq_d2a
 
 * ---- clock generation and drivers (each block's VDD through a zero-volt probe, VI_*) ----
-Xclkgen CLK RUN ABOVE BANK CKC P1 P2 P1B P2B VDD_CLKGEN VSS tonpump_clkgen
+* BANKEN, not the pad: taken at CLK falling beside EN, so the sequencer's flow bounds it to the CLK-high half
+Xclkgen CLK RUN ABOVE BANKEN CKC P1 P2 P1B P2B VDD_CLKGEN VSS tonpump_clkgen
 VI_clkgen VDD VDD_CLKGEN 0
 Xclkdrv P1 P2 PHI1 PHI2 VDD_CLKDRV VSS tonpump_clkdrv
 * bank B's drivers on the same probe: VI_clkdrv and VI_pump count both banks
@@ -24,7 +27,7 @@ Xclkdrvb P1B P2B PHI1B PHI2B VDD_CLKDRV VSS tonpump_clkdrv
 VI_clkdrv VDD VDD_CLKDRV 0
 
 * ---- the two pump banks, their diodes' substrate PNPs, and the reservoir ----
-* bank B pumps in phase with bank A while BANK is high; idle, its drivers hold PHI1B and PHI2B low
+* bank B pumps in phase with bank A while BANKEN is high; idle, its drivers hold PHI1B and PHI2B low
 Xpump PHI1 PHI2 VOUT N1 N2 N3 N4 N5 VDD_PUMP VSS tonpump_pump
 Xpumpsub VDD_PUMP N1 N2 N3 N4 N5 VOUT VSS tonpump_pumpsub
 Xpumpb PHI1B PHI2B VOUT N1B N2B N3B N4B N5B VDD_PUMP VSS tonpump_pump

@@ -239,6 +239,36 @@ def test_setpoint_bench_end_to_end(tmp_path, monkeypatch):
     assert measure.main(["measure", "setpoint"]) == 0
 
 
+def test_setpoint_bank_one_leaves_the_cells_out(tmp_path, monkeypatch, capsys):
+    # At the cells' code with BANK = 1 the deck runs no cells: the command needs no cells' run and the supply
+    # current is the macro's alone. VOUT a 2.1 V + 40 mV sawtooth restarting at each PHI1 rise (every 2 us from
+    # 0.55 us), READY at 5 us, VDD drawing 12 uA: idd 12 uA, vavg 2.120 V, no idd_cells.
+    t = time_axis(24e-6, 2e-9)
+    phase = np.mod(t - 0.55e-6, 2e-6)
+    vectors = {
+        "time": t,
+        "vout": 2.1 + 0.040 * (1.0 - phase / 2e-6),
+        "clk": clock(t, T_CLK, VDD, delay=0.0),
+        "phi1": np.where((t >= 0.55e-6) & (phase < 50e-9), VDD, 0.0),
+        "ready": np.where(t > 5e-6, VDD, 0.0),
+        "ivdd": np.full_like(t, 12e-6),
+        "iload": np.full_like(t, 1e-6),
+    }
+    write_raw(tmp_path / "setpoint.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CODE", "5")
+    monkeypatch.setenv("SIGNOFF_BANK", "1")
+    assert measure.main(["measure", "setpoint"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["idd"]) == pytest.approx(12.0, rel=1e-5)
+    assert float(printed["vavg"]) == pytest.approx(2.120, abs=1e-4)
+    assert "idd_cells" not in printed
+    # BANK = 0 at the same code still needs the cells' run, and fails without it
+    monkeypatch.setenv("SIGNOFF_BANK", "0")
+    assert measure.main(["measure", "setpoint"]) == 1
+
+
 def test_cells_current_needs_their_ready_and_a_span():
     t = time_axis(8e-6, 7e-9)
     gated = np.where(t > 6.2e-6, 0.5e-6, 5e-6)
@@ -250,3 +280,34 @@ def test_cells_current_needs_their_ready_and_a_span():
     late = measure.Raw(["time", "ready", "iseq"], {"time": t, "ready": np.where(t > 7e-6, VDD, 0.0), "iseq": gated})
     with pytest.raises(MeasureError, match="too soon"):
         measure.cells_current(late, VDD)
+
+
+def test_setpoint_bank_one_window_is_the_last_three_cycles(tmp_path, monkeypatch, capsys):
+    # With BANK = 1 the window is the run's last three whole cycles (as much charge as BANK = 0's six), since the
+    # cycle average creeps up after bank B joins; with BANK = 0 the same record, all four whole cycles after READY
+    # with the first 7 mV low, is refused (fewer than 6). A 1.5 V + 60 mV sawtooth restarting at each PHI1 rise,
+    # every 4 us from 0.55 us, 7 mV lower before 12.55 us; READY at 5 us; the run to 25 us: cycle starts after
+    # READY at 8.55, 12.55, 16.55, 20.55 and 24.55 us; the last three a mean of 1.530 V and 60 mV peak to peak.
+    t = time_axis(25e-6, 2e-9)
+    phase = np.mod(t - 0.55e-6, 4e-6)
+    vectors = {
+        "time": t,
+        "vout": 1.5 + 0.060 * (1.0 - phase / 4e-6) - np.where(t < 12.55e-6, 0.007, 0.0),
+        "clk": clock(t, T_CLK, VDD, delay=0.0),
+        "phi1": np.where((t >= 0.55e-6) & (phase < 50e-9), VDD, 0.0),
+        "ready": np.where(t > 5e-6, VDD, 0.0),
+        "ivdd": np.full_like(t, 8e-6),
+        "iload": np.full_like(t, 1e-6),
+    }
+    write_raw(tmp_path / "setpoint.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CODE", "0")
+    monkeypatch.setenv("SIGNOFF_BANK", "1")
+    assert measure.main(["measure", "setpoint"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cycles"]) == 3
+    assert float(printed["vavg"]) == pytest.approx(1.530, abs=1e-3)
+    assert float(printed["ripple_pp"]) == pytest.approx(60.0, abs=0.5)
+    monkeypatch.setenv("SIGNOFF_BANK", "0")
+    assert measure.main(["measure", "setpoint"]) == 1

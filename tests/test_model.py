@@ -61,6 +61,147 @@ def test_pump_current_is_the_load_line():
     assert model.dickson_vout(1.2, P, i_load=i) == pytest.approx(2.0, abs=1e-9)
 
 
+# ---------------------------------------------------------------------------------------- BANK: two banks
+
+
+def test_two_banks_unloaded_keep_the_open_circuit_output():
+    # C and Cs both twice: C / (C + Cs) stays 0.8, so 1.2 - 0.3 + 5 (0.96 - 0.3) = 4.2 V as with one bank
+    two = model.with_bank(P, 1)
+    assert two.c == pytest.approx(6e-12, rel=1e-12)
+    assert two.cs == pytest.approx(1.5e-12, rel=1e-12)
+    assert model.dickson_vout(1.2, two) == pytest.approx(4.2, abs=1e-12)
+    assert model.with_bank(P, 0) == P
+
+
+def test_two_banks_loaded_halve_the_load_term():
+    # 5 x 10 uA / (10 MHz x 7.5 pF) = 0.6667 V: 4.2 - 0.6667 = 3.5333 V (one bank: 4.2 - 1.3333 = 2.8667 V)
+    two = model.with_bank(P, 1)
+    assert model.dickson_vout(1.2, two, i_load=10e-6) == pytest.approx(4.2 - 2 / 3, abs=1e-9)
+    assert model.output_resistance(two) == pytest.approx(66666.67, rel=1e-6)
+    # the load line into 2.0 V: (4.2 - 2.0) / 66.67 kOhm = 33 uA, twice one bank's 16.5 uA
+    assert model.pump_current(2.0, 1.2, two) == pytest.approx(33e-6, rel=1e-9)
+    # one transfer from 2.0 V onto 100 pF: 2.2 V x 7.5 pF / 5 / 100 pF = 33 mV
+    assert model.transfer(2.0, 1.2, two, c_out=100e-12) == pytest.approx(33e-3, abs=1e-12)
+
+
+def test_bank_is_zero_or_one():
+    with pytest.raises(ValueError):
+        model.with_bank(P, 2)
+
+
+def test_mean_output_regulates_then_follows_the_load_line():
+    # 1 uA and 0.5 uA of divider (2.0 V on 4 MOhm) on 100 pF: sag 1.5 mV, step 16.5 mV: the set point
+    # 2.0 + 8.25 mV - 0.75 mV = 2.0075 V
+    assert model.mean_output(2.0, 1.2, P, 100e-12, 4e6, 1e-6) == pytest.approx(2.0075, abs=1e-12)
+    # 20 uA is past the pump's 16.5 uA at the trip: (4.2 - 133.33 kOhm x 20 uA) / (1 + 133.33 k / 4 M)
+    # = 1.53333 / 1.033333 = 1.483871 V
+    assert model.mean_output(2.0, 1.2, P, 100e-12, 4e6, 20e-6) == pytest.approx(1.483871, abs=1e-6)
+
+
+def test_load_envelope_one_and_two_banks():
+    # code 2.0 V held within -4 %: 1.92 V on the load line less 1.92 V / 4 MOhm of divider
+    # one bank: (4.2 - 1.92) / 133.33 kOhm - 0.48 uA = 17.1 - 0.48 = 16.62 uA
+    # two banks: (4.2 - 1.92) / 66.67 kOhm - 0.48 uA = 34.2 - 0.48 = 33.72 uA
+    one = model.load_envelope(2.0, 1.92, 1.2, P, 100e-12, 4e6)
+    two = model.load_envelope(2.0, 1.92, 1.2, model.with_bank(P, 1), 100e-12, 4e6)
+    assert one == pytest.approx(16.62e-6, abs=1e-12)
+    assert two == pytest.approx(33.72e-6, abs=1e-12)
+    # and the mean output there is 1.92 V
+    assert model.mean_output(2.0, 1.2, P, 100e-12, 4e6, one) == pytest.approx(1.92, abs=1e-9)
+
+
+def test_load_envelope_with_the_trip_below_the_band():
+    # trip 1.915 V under 1.92 V: the regulating mean must stay up, 1.915 + (step - sag) / 2 >= 1.92, so
+    # sag <= step - 10 mV; step (4.2 - 1.915) x 3.75 pF / 5 / 100 pF = 17.1375 mV, sag 7.1375 mV is
+    # 7.1375 uA on 100 pF at 10 MHz, less 1.915 V / 4 MOhm = 0.47875 uA: 6.65875 uA
+    load = model.load_envelope(1.915, 1.92, 1.2, P, 100e-12, 4e6)
+    assert load == pytest.approx(6.65875e-6, abs=1e-12)
+    assert model.mean_output(1.915, 1.2, P, 100e-12, 4e6, load) == pytest.approx(1.92, abs=1e-9)
+    # a trip 10 mV under the band holds no load
+    assert model.load_envelope(1.91, 1.92, 1.2, P, 100e-12, 4e6) == 0.0
+
+
+def test_regulation_cycle_light_and_heavy():
+    # step 20 mV: a 5 mV sag pumps one cycle in four, a 15 mV sag pauses one in four; a cycle spare: 500 ns
+    assert model.regulation_cycle(20e-3, 5e-3) == pytest.approx(500e-9, rel=1e-12)
+    assert model.regulation_cycle(20e-3, 15e-3) == pytest.approx(500e-9, rel=1e-12)
+    with pytest.raises(ValueError):
+        model.regulation_cycle(20e-3, 20e-3)
+
+
+def test_trip_at_load_moves_half_the_droop():
+    # from a 1.5 mV droop to 15.5 mV: the first decision below lands on average 7 mV lower
+    assert model.trip_at_load(2.0, 1.5e-3, 15.5e-3) == pytest.approx(1.993, abs=1e-12)
+    assert model.trip_at_load(2.0, 1.5e-3, 1.5e-3) == 2.0
+
+
+def test_mean_output_two_banks_at_the_second_banks_load():
+    # two banks, trip 2.2 V, 15 uA + 0.5 uA of string (2.2 V on 4.4 MOhm) on 100 pF: sag 15.5 mV; step
+    # (4.2 - 2.2) x 7.5 pF / 5 / 100 pF = 30 mV, so it regulates: 2.2 + 15 mV - 7.75 mV = 2.20725 V
+    two = model.with_bank(P, 1)
+    assert model.mean_output(2.2, 1.2, two, 100e-12, 4.4e6, 15e-6) == pytest.approx(2.20725, abs=1e-12)
+    # one bank moves 15 mV a transfer, under the 15.5 mV sag: the load line, (4.2 - 133.33 k x 15 uA) /
+    # (1 + 133.33 k / 4.4 M) = 2.2 / 1.030303 = 2.135294 V
+    assert model.mean_output(2.2, 1.2, P, 100e-12, 4.4e6, 15e-6) == pytest.approx(2.135294, abs=1e-6)
+
+
+def test_load_envelope_with_a_trip_that_crosses_the_band():
+    # trip 1.925 V taken at 1 uA falls 0.5 mV a uA: trip = 1.9255 - 0.0005 x (x in uA); sag = (x + trip / 4) mV
+    # on 100 pF, step = (4.2 - trip) x 7.5 mV / V. The regulating mean trip + step / 2 - sag / 2
+    # = 0.996125 trip + 15.75 mV - 0.5 mV x = 1.93378869 - 0.00099806 x reaches 1.92 V at
+    # x = 0.01378869 / 0.00099806 = 13.81545 uA, the trip then at 1.91859 V, under the band (the load line's
+    # 16.62 uA would stand with the trip held)
+    load = model.load_envelope(1.925, 1.92, 1.2, P, 100e-12, 4e6, i_ref=1e-6)
+    assert load == pytest.approx(13.815455e-6, abs=1e-12)
+    # from 2.0 V the trip stays above 1.92 V up to the load line's 16.62 uA (7.81 mV lower there)
+    assert model.load_envelope(2.0, 1.92, 1.2, P, 100e-12, 4e6, i_ref=1e-6) == pytest.approx(16.62e-6, abs=1e-12)
+
+
+def test_bench_load_envelope_follows_the_trip_down():
+    # no lag: the trip falls by half the droop's change, (16.62 - 1) uA on 100 pF = 15.62 mV / 2 = 7.81 mV,
+    # to 1.99219 V, still above 1.92 V: the load line's 16.62 uA stands (and 33.72 uA with two banks)
+    loop = modelbench.Loop(vdd=1.2, pump=P, ratios={}, c_out=100e-12, r_load=4e6, lag=0.0, trips={5: 2.0})
+    assert modelbench.load_envelope(loop, 5, 0) == pytest.approx(16.62e-6, abs=1e-12)
+    assert modelbench.load_envelope(loop, 5, 1) == pytest.approx(33.72e-6, abs=1e-12)
+    assert modelbench.trip_at(loop, 5, 16.62e-6) == pytest.approx(2.0 - 7.81e-3, abs=1e-12)
+
+
+# ---------------------------------------------------------------------------------------- BANK: the wake-up
+
+
+def test_two_bank_climb_is_bank_as_until_the_first_decision_above():
+    # bank B joins at the edge that takes the first counted ABOVE, the one that starts READY's 32 cycles
+    one = model.climb(1.2, 2.0, P, 100e-12, 1e-6, t_end=10e-6)
+    two = model.climb(1.2, 2.0, P, 100e-12, 1e-6, t_end=10e-6, bank=1)
+    assert math.isnan(one.t_join)
+    assert two.t_join == pytest.approx(two.t_ready - 32 * 100e-9, abs=1e-15)
+    assert two.t_join == pytest.approx(one.t_ready - 32 * 100e-9, abs=1e-15)
+    # on the CLK grid: 49 ns + a whole number of cycles
+    assert (two.t_join - 49e-9) / 100e-9 == pytest.approx(round((two.t_join - 49e-9) / 100e-9), abs=1e-9)
+    # up to the join the two climbs are one, so the wake-up peak is bank A's
+    before = one.t <= two.t_join
+    assert np.array_equal(one.vout[before], two.vout[: int(np.sum(before))])
+    assert two.vout[two.t <= two.t_join].max() == pytest.approx(one.vout[one.t <= two.t_join].max(), abs=0)
+    # the first transfer after the join is both banks': twice bank A's (4.2 - V) x 7.5 mV / V from V - sag / 2
+    fall = two.phi1_rises[two.phi1_rises > two.t_join][0]
+    i = int(np.nonzero(two.t == fall)[0][0])
+    v_land = two.vout[i]
+    assert two.vout[i + 1] == pytest.approx(v_land - 0.5e-3 + 2 * (4.2 - v_land) * 7.5e-3, abs=1e-12)
+
+
+def test_two_bank_climb_joins_at_the_time_out_where_bank_a_stalls():
+    # 12 uA on 100 pF sags 12 mV a cycle: bank A alone stalls where (4.2 - V) x 7.5 mV / V = 12 mV, at 2.6 V,
+    # under a 3.0 V trip; both banks stall at 3.4 V. No decision above: bank B joins at the 64th rising edge with
+    # RUN high, edge 66 (RUN rose after edge 2), 49 ns + 65 x 100 ns = 6.549 us; READY follows the climb
+    stalled = model.climb(1.2, 3.0, P, 100e-12, 12e-6, t_end=20e-6)
+    assert math.isnan(stalled.t_ready)
+    assert stalled.vout.max() < 2.6 + 1e-9
+    two = model.climb(1.2, 3.0, P, 100e-12, 12e-6, t_end=20e-6, bank=1)
+    assert two.t_join == pytest.approx(6.549e-6, abs=1e-15)
+    assert two.t_ready > two.t_join + 32 * 100e-9
+    assert two.vout.max() > 3.0
+
+
 def test_targets_and_ratios():
     assert model.target(0) == pytest.approx(1.5)
     assert model.target(7) == pytest.approx(2.2)
@@ -180,7 +321,7 @@ def test_noise_integration_and_thermal_density():
 
 def test_bench_fails_without_signoff(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    for bench in ("fit", "agreement"):
+    for bench in ("fit", "agreement", "bank"):
         done = subprocess.run([sys.executable, "-m", "tonpump.modelbench", bench], cwd=ROOT, env=env,
                               capture_output=True, text=True)
         assert done.returncode != 0

@@ -14,7 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CASES = ["reset_no_x", "ready_after_32_cycles", "first_two_decisions_ignored", "missing_reference",
          "above_after_below", "pd_at_any_cycle", "code_change_after_ready", "clock_stopped",
-         "regulation_every_code"]
+         "regulation_every_code", "bank_joins_after_first_above", "bank_join_time_out", "bank_low_keeps_banken_low",
+         "pd_clears_banken", "banken_follows_bank_after_ready"]
 
 
 def runner(*args: str) -> subprocess.CompletedProcess:

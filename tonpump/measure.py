@@ -10,10 +10,14 @@ from dataclasses import dataclass
 import numpy as np
 
 MIN_CYCLES = 6           # whole regulation cycles a set-point window must hold
+MIN_CYCLES_BANK = 3      # ... with BANK = 1, where each burst moves both banks' charge: as much charge as BANK = 0's 6,
+                         # and the window is the run's last 3 (bank B joins at the first decision above, and the
+                         # cycle average creeps up by 3 to 7 mV over the first two-bank cycles)
 HALVES_AGREE_V = 2e-3    # the window's two halves agree within this, or the output has not settled
 WAKE_BAND = 0.02         # wake-up: within 2 % of the final value
 FINAL_SPAN_S = 10e-6     # wake-up: the final value is the mean of the last 10 us
 CELLS_CODE = 5           # the code at which the setpoint deck runs the sequencer's cells (the idd row's)
+CELLS_BANK = 0           # ... and the bank mode: their current does not depend on BANK, so BANK = 1 skips them
 CELLS_SETTLE_S = 0.5e-6  # the cells' current is taken from this long after their READY
 CELLS_SPAN_S = 1e-6      # over at least this long
 
@@ -195,14 +199,16 @@ class Window:
         return len(self.starts) - 1
 
 
-def whole_cycles(starts: np.ndarray, t_from: float, t_to: float, min_cycles: int = MIN_CYCLES) -> Window:
+def whole_cycles(starts: np.ndarray, t_from: float, t_to: float, min_cycles: int = MIN_CYCLES,
+                 last: bool = False) -> Window:
+    """The whole regulation cycles between t_from and t_to; with `last`, only the last `min_cycles` of them."""
     inside = starts[(starts >= t_from) & (starts <= t_to)]
     if len(inside) - 1 < min_cycles:
         raise MeasureError(
             f"window {t_from * 1e6:.2f} to {t_to * 1e6:.2f} us holds {max(len(inside) - 1, 0)} whole "
             f"regulation cycles; at least {min_cycles} are needed"
         )
-    return Window(inside)
+    return Window(inside[-(min_cycles + 1):] if last else inside)
 
 
 def setpoint(t: np.ndarray, vout: np.ndarray, window: Window) -> float:
@@ -313,9 +319,10 @@ def cells_current(cells: Raw, vdd: float) -> float:
     return time_mean(t, cells["iseq"], t0, float(t[-1]))
 
 
-def bench_setpoint(raw: Raw, vdd: float, cells: Raw | None = None) -> dict[str, float]:
+def bench_setpoint(raw: Raw, vdd: float, cells: Raw | None = None, bank: bool = False) -> dict[str, float]:
     """The macro run's figures; with `cells`, the sequencer's cells' own run on the same inputs, whose current
-    once gated is added to the macro's supply current."""
+    once gated is added to the macro's supply current. The window is every whole regulation cycle after READY, at
+    least MIN_CYCLES; with `bank` (BANK = 1) the run's last MIN_CYCLES_BANK whole cycles after READY."""
     t = raw.time
     vout = raw["vout"]
     period = clock_period(t, raw["clk"], vdd)
@@ -323,7 +330,10 @@ def bench_setpoint(raw: Raw, vdd: float, cells: Raw | None = None) -> dict[str, 
     ready = crossings(t, raw["ready"], vdd / 2)
     if len(ready) == 0:
         raise MeasureError("READY never rose: no set-point window")
-    window = whole_cycles(starts, float(ready[0]), float(t[-1]))
+    if bank:
+        window = whole_cycles(starts, float(ready[0]), float(t[-1]), MIN_CYCLES_BANK, last=True)
+    else:
+        window = whole_cycles(starts, float(ready[0]), float(t[-1]))
     figures = {
         "vavg": setpoint(t, vout, window),
         "ripple_pp": ripple_pp(t, vout, window) * 1e3,
@@ -367,10 +377,11 @@ def main(argv: list[str]) -> int:
         if bench == "setpoint":
             cells = os.path.join(os.path.dirname(path), "setpoint_cells.raw")
             code = os.environ.get("SIGNOFF_CODE")
-            if code is not None and float(code) == CELLS_CODE:
+            bank = float(os.environ.get("SIGNOFF_BANK", CELLS_BANK))
+            if code is not None and float(code) == CELLS_CODE and bank == CELLS_BANK:
                 figures = bench_setpoint(read_raw(path), vdd, read_raw(cells))
             else:
-                figures = bench_setpoint(read_raw(path), vdd)
+                figures = bench_setpoint(read_raw(path), vdd, bank=bank > 0.5)
         else:
             figures = bench_wakeup(read_raw(path), vdd)
     except MeasureError as err:

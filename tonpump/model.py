@@ -52,6 +52,14 @@ def dickson_vout(vdd: float, p: PumpParams, i_load: float = 0.0, f: float = F_CL
     return vdd - p.vt + n * (p.c / c_total * vdd - p.vt) - n * i_load / (f * c_total)
 
 
+def with_bank(p: PumpParams, bank: int) -> PumpParams:
+    """The pump that BANK selects: bank B is a copy of bank A in parallel (BANK = 1), so C and Cs count twice,
+    the open-circuit output stays and the output resistance halves."""
+    if bank not in (0, 1):
+        raise ValueError(f"BANK {bank} is neither 0 nor 1")
+    return PumpParams(vt=p.vt, c=p.c * (1 + bank), cs_ratio=p.cs_ratio)
+
+
 def output_resistance(p: PumpParams, f: float = F_CLK, n: int = STAGES) -> float:
     """Slope of the load line: N / (f (C + Cs)) (ohm)."""
     return n / (f * (p.c + p.cs))
@@ -142,10 +150,69 @@ def set_point(trip: float, step: float, sag: float) -> float:
     return trip + step / 2 - sag / 2
 
 
+def trip_at_load(trip: float, sag_from: float, sag_to: float) -> float:
+    """The decision level at another load (V), from one taken on a droop of sag_from a cycle: the first decision
+    below finds the output anywhere up to one cycle's droop under the comparator's level, half of it on average,
+    so the level moves by half the droop's change. The tap's lag adds lag x the output's mean slope, which is nil
+    while the loop regulates (the climb, model.climb, takes it); the trip bench's own is in trip."""
+    return trip - (sag_to - sag_from) / 2
+
+
 def ripple(step: float, sag: float) -> float:
     """Peak-to-peak ripple: one transfer onto the output's capacitance, plus one cycle's droop (the loop's
     one-cycle latency: the decisions find the output anywhere up to one cycle's droop below the trip)."""
     return step + sag
+
+
+def regulation_cycle(step: float, sag: float, f: float = F_CLK) -> float:
+    """Period of the loop's limit cycle (s), one burst and its pause, with a cycle spare for the rounding to
+    whole CLK cycles. Pumping in a share sag / step of the cycles: a light load gives one transfer in step / sag
+    cycles, a heavy one transfers in a row, each netting step - sag, broken by one pause in step / (step - sag)."""
+    if not 0 < sag < step:
+        raise ValueError(f"a droop of {sag:g} V against a step of {step:g} V makes no limit cycle")
+    return (max(step / sag, step / (step - sag)) + 1) / f
+
+
+def mean_output(trip: float, vdd: float, p: PumpParams, c_out: float, r_divider: float, i_load: float,
+                f: float = F_CLK, n: int = STAGES) -> float:
+    """The loop's mean output at a load. While one transfer at the trip outweighs a cycle's droop (the load and
+    the divider's current), the loop holds its set point; past that the pump runs every cycle and the output
+    sits on the Dickson load line, Voc - Rout (I + VOUT / Rdivider). trip is the decision level at this load's
+    droop (trip_at_load)."""
+    sag = droop(i_load + trip / r_divider, c_out, f)
+    step = transfer(trip, vdd, p, c_out, n)
+    if sag <= step:
+        return set_point(trip, step, sag)
+    r_out = output_resistance(p, f, n)
+    return (open_circuit(vdd, p, n) - r_out * i_load) / (1 + r_out / r_divider)
+
+
+def load_envelope(trip: float, v_min: float, vdd: float, p: PumpParams, c_out: float, r_divider: float,
+                  i_ref: float | None = None, f: float = F_CLK, n: int = STAGES) -> float:
+    """The largest load (A) at which the mean output (mean_output) stays at v_min or above; 0 if none.
+
+    With a trip that holds at every load (i_ref None) and at v_min or above, the load line reaches v_min first:
+    (Voc - v_min) / Rout - v_min / Rdivider; below v_min, the regulating mean trip + (step - sag) / 2 does.
+    A trip taken on the droop of i_ref moves down with the load (trip_at_load), and may cross v_min on the way:
+    the mean output falls steadily with the load, so the load is found by halving."""
+
+    def mean(load: float) -> float:
+        level = trip
+        if i_ref is not None:
+            level = trip_at_load(trip, droop(i_ref + trip / r_divider, c_out, f),
+                                 droop(load + trip / r_divider, c_out, f))
+        return mean_output(level, vdd, p, c_out, r_divider, load, f, n)
+
+    if mean(0.0) < v_min:
+        return 0.0
+    low, high = 0.0, open_circuit(vdd, p, n) / output_resistance(p, f, n)   # at high the load line is at 0 V
+    for _ in range(80):
+        middle = (low + high) / 2
+        if mean(middle) >= v_min:
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 # ----------------------------------------------------------------------------------------------- mismatch
@@ -264,31 +331,39 @@ def tap_source_resistance(ratio: float, r_string: float) -> float:
 # sequencing (rtl/tonpump_seq.sv, clkgen): PD falling, then two rising CLK edges through the reset synchroniser
 # raise RUN; the comparator decides at each rising edge after that (CKC ~20 ns late), and a pump cycle follows at
 # the falling edge, its charge landing in the CLK-low half. The sequencer ignores the first two decisions for
-# READY only: clkgen pumps from the first.
+# READY only: clkgen pumps from the first. With BANK = 1, bank B joins at the event that starts READY's count
+# (the first counted decision above the set point after one below, taken at the next rising edge) or after
+# JOIN_TIMEOUT rising edges with RUN high without it, whichever comes first: the wake-up climbs on bank A alone.
 SYNC_EDGES = 2
 IGNORED_DECISIONS = 2
 READY_CYCLES = 32
+JOIN_TIMEOUT = 64      # CLK cycles with RUN high after which bank B joins without a decision above
 PD_TO_EDGE = 49e-9     # the decks' phase: PD falls 1 ns after a CLK falling edge, 49 ns before a rising one
 
 
 @dataclass
 class Climb:
-    """The loop from PD falling as the model sees it: time (s) and VOUT, cycle by cycle, and PHI1's rises."""
+    """The loop from PD falling as the model sees it: time (s) and VOUT, cycle by cycle, PHI1's rises, READY's
+    rise and bank B's joining (the rising edge from which both banks pump; nan with BANK = 0 or never)."""
 
     t: np.ndarray
     vout: np.ndarray
     phi1_rises: np.ndarray
     t_ready: float
+    t_join: float = float("nan")
 
 
 def climb(vdd: float, trip: float, p: PumpParams, c_out: float, i_load: float, t_end: float,
-          f: float = F_CLK, n: int = STAGES, pd_to_edge: float = PD_TO_EDGE, lag: float = 0.0) -> Climb:
+          f: float = F_CLK, n: int = STAGES, pd_to_edge: float = PD_TO_EDGE, lag: float = 0.0,
+          bank: int = 0, join_timeout: int = JOIN_TIMEOUT) -> Climb:
     """The charge equation integrated one CLK cycle at a time from VOUT = VDD (parked), t = 0 at PD falling.
 
     Each rising edge from RUN on decides: below the trip, one transfer (Voc - VOUT)(C + Cs) / N lands in the
     CLK-low half that follows; the load (i_load, the string's current included) drains c_out throughout.
     The divider's tap lags a moving output by lag x its slope (lag in s); the trip was taken on the droop, so the
-    comparator sees VOUT - lag (slope - droop slope): a climb runs past the trip."""
+    comparator sees VOUT - lag (slope - droop slope): a climb runs past the trip.
+    p is one bank. With bank = 1 the transfers are bank A's until bank B joins (JOIN_TIMEOUT), both banks' after."""
+    both = with_bank(p, bank)
     period = 1 / f
     sag = droop(i_load, c_out, f)
     v = vdd
@@ -297,14 +372,23 @@ def climb(vdd: float, trip: float, p: PumpParams, c_out: float, i_load: float, t
     edge = pd_to_edge + (SYNC_EDGES - 1) * period      # the first decision with RUN high
     v -= sag * edge / period
     decisions = 0
+    below_seen = False
     seen_at = None
+    join_at = None
     above_prev = False
     while edge + period <= t_end:
         ts.append(edge)
         vs.append(v)
-        # the sequencer samples ABOVE of the previous decision at this edge, once two are past
-        if seen_at is None and decisions > IGNORED_DECISIONS and above_prev:
-            seen_at = edge
+        # the sequencer samples ABOVE of the previous decision at this edge, once two are past: a counted
+        # decision above after a counted one below starts READY's count (and brings bank B in)
+        if decisions > IGNORED_DECISIONS and seen_at is None:
+            if above_prev and below_seen:
+                seen_at = edge
+            elif not above_prev:
+                below_seen = True
+        # RUN rose just after edge SYNC_EDGES: this edge is the decisions-th rising edge with RUN high
+        if bank and join_at is None and (seen_at is not None or decisions >= join_timeout):
+            join_at = edge
         slope = (v - v_last) / period
         v_last = v
         above = v - lag * (slope + sag / period) > trip
@@ -312,7 +396,7 @@ def climb(vdd: float, trip: float, p: PumpParams, c_out: float, i_load: float, t
         fall = edge + period / 2
         if not above:
             rises.append(fall)
-            step = transfer(v - sag / 2, vdd, p, c_out, n)
+            step = transfer(v - sag / 2, vdd, both if join_at is not None else p, c_out, n)
             ts.append(fall)
             vs.append(v - sag / 2)
             v = v - sag + step
@@ -323,4 +407,5 @@ def climb(vdd: float, trip: float, p: PumpParams, c_out: float, i_load: float, t
     ts.append(edge)
     vs.append(v)
     t_ready = seen_at + READY_CYCLES * period if seen_at is not None else float("nan")
-    return Climb(np.array(ts), np.array(vs), np.array(rises), t_ready)
+    t_join = join_at if join_at is not None else float("nan")
+    return Climb(np.array(ts), np.array(vs), np.array(rises), t_ready, t_join)

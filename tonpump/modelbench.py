@@ -1,7 +1,9 @@
 """The model's benches: block runs, the model's fits and predictions, and its agreement with the macro.
 
-    python3 -m tonpump.modelbench fit         bench modelfit, every corner: the model's rows
+    python3 -m tonpump.modelbench fit         bench modelfit, every corner: the model's rows, both BANK modes
     python3 -m tonpump.modelbench agreement   bench model, typical: agreement_mv against the whole macro
+    python3 -m tonpump.modelbench bank        bench modelbank, slow: the macro at BANK = 1, code 2.2 V, 15 uA,
+                                              and the model's agreement with it
 """
 
 from __future__ import annotations
@@ -26,6 +28,8 @@ PD_FALL = 1.001e-6       # benches/model_macro.sp: PD falls here
 MACRO_MARGIN = 1.05      # on the model's READY time and regulation cycle, for the macro run's length
 CLIMB_SLOPE = 0.2e6      # benches/model_dac.sp: the climbing divider's ramp (V/s)
 CODE_TOP = 7             # the mismatch row's code, 2.2 V
+LOAD_BAND = 0.04         # the load envelope: the mean output no lower than -4 % of the target
+BANK_LOAD = 15e-6        # the second bank's design load at code 2.2 V, slow (A)
 TRIP_CODES = [0, 5, 7]    # the codes whose trip the transistors give the fit; the others are interpolated
 RAMP_ABOVE = 0.005       # benches/model_trip.sp: each ramp starts this far above its centre
 RAMP_SPAN = 0.15         # and falls at most this far at the slowest code's droop; the run stops at the last decision
@@ -245,18 +249,56 @@ def loop_blocks(env: dict[str, str], codes: list[int], out: dict[str, float]) ->
     return Loop(vdd, p, ratios, c_out, r_load, lag, trips)
 
 
-def set_point(loop: Loop, code: int) -> float:
+def set_point(loop: Loop, code: int, bank: int = 0) -> float:
     """The model's regulated output at a code whose trip point the loop holds."""
     trip = loop.trips[code]
     sag = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
-    step = model.transfer(trip, loop.vdd, loop.pump, loop.c_out)
+    step = model.transfer(trip, loop.vdd, model.with_bank(loop.pump, bank), loop.c_out)
     return model.set_point(trip, step, sag)
 
 
-def wake_climb(loop: Loop) -> model.Climb:
-    """Wake-up at code 2.0 V: the charge equation from VDD, cycle by cycle."""
-    load = model.I_LOAD + loop.trips[CODE_WAKE] / loop.r_load
-    return model.climb(loop.vdd, loop.trips[CODE_WAKE], loop.pump, loop.c_out, load, t_end=45e-6, lag=loop.lag)
+def trip_at(loop: Loop, code: int, i_load: float) -> float:
+    """A code's decision level at a load: the trip bench's, taken on the droop of 1 uA and the string's current,
+    moved to the droop of i_load (the decisions' phase, model.trip_at_load)."""
+    trip = loop.trips[code]
+    sag_from = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
+    sag_to = model.droop(i_load + trip / loop.r_load, loop.c_out)
+    return model.trip_at_load(trip, sag_from, sag_to)
+
+
+def wake_climb(loop: Loop, code: int = CODE_WAKE, bank: int = 0, i_load: float = model.I_LOAD,
+               t_end: float = 45e-6) -> model.Climb:
+    """Wake-up: the charge equation from VDD, cycle by cycle (code 2.0 V and 1 uA: the wakeup row's); with
+    BANK = 1, bank A alone until bank B joins (model.climb)."""
+    trip = trip_at(loop, code, i_load)
+    load = i_load + trip / loop.r_load
+    return model.climb(loop.vdd, trip, loop.pump, loop.c_out, load, t_end=t_end, lag=loop.lag, bank=bank)
+
+
+def mean_output(loop: Loop, code: int, bank: int, i_load: float) -> float:
+    """The model's mean output at a code and a load (model.mean_output at the trip of that load)."""
+    return model.mean_output(trip_at(loop, code, i_load), loop.vdd, model.with_bank(loop.pump, bank), loop.c_out,
+                             loop.r_load, i_load)
+
+
+def load_envelope(loop: Loop, code: int, bank: int) -> float:
+    """The largest load (A) that a code holds within -4 % of its target, its trip moving down with the load's
+    droop from the trip bench's (taken at 1 uA)."""
+    return model.load_envelope(loop.trips[code], (1 - LOAD_BAND) * model.target(code), loop.vdd,
+                               model.with_bank(loop.pump, bank), loop.c_out, loop.r_load, i_ref=model.I_LOAD)
+
+
+def macro_window(loop: Loop, code: int, bank: int, i_load: float) -> float:
+    """The macro run's stop time (s): READY and the regulation cycles that the set point's window needs, as the
+    model sees them, 5 % added to each."""
+    rise = wake_climb(loop, code, bank, i_load)
+    if not math.isfinite(rise.t_ready):
+        raise BenchError(f"the model never raises READY at code {code}, BANK = {bank}, {i_load * 1e6:g} uA")
+    trip = trip_at(loop, code, i_load)
+    sag = model.droop(i_load + trip / loop.r_load, loop.c_out)
+    step = model.transfer(trip, loop.vdd, model.with_bank(loop.pump, bank), loop.c_out)
+    cycle = model.regulation_cycle(step, sag)
+    return PD_FALL + MACRO_MARGIN * (rise.t_ready + (measure.MIN_CYCLES + 1) * cycle) + 0.2e-6
 
 
 def fit() -> dict[str, float]:
@@ -265,19 +307,31 @@ def fit() -> dict[str, float]:
     temp = float(env["SIGNOFF_TEMP"])
     out: dict[str, float] = {}
     loop = loop_blocks(env, TRIP_CODES, out)
-    for k in range(8):
-        out[f"vout_c{k}"] = set_point(loop, k)
-    for k, tag in ((0, "1v5"), (7, "2v2")):
-        trip = loop.trips[k]
-        sag = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
-        out[f"ripple_{tag}"] = model.ripple(model.transfer(trip, loop.vdd, loop.pump, loop.c_out), sag) * 1e3
+    # BANK = 0 figures keep their names; BANK = 1 figures carry _b1
+    for bank, mark in ((0, ""), (1, "b1_")):
+        pump = model.with_bank(loop.pump, bank)
+        for k in range(8):
+            out[f"vout_{mark}c{k}"] = set_point(loop, k, bank)
+        for k, tag in ((0, "1v5"), (7, "2v2")):
+            trip = loop.trips[k]
+            sag = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
+            out[f"ripple_{mark}{tag}"] = model.ripple(model.transfer(trip, loop.vdd, pump, loop.c_out), sag) * 1e3
 
-    # wake-up at code 2.0 V, judged as the wakeup row judges
-    rise = wake_climb(loop)
-    starts = measure.regulation_cycles(rise.phi1_rises, 1 / model.F_CLK)
-    t_wake, _ = measure.wake_time(rise.t, rise.vout, starts, 0.0)
-    out["wakeup"] = t_wake * 1e6
-    out["t_ready_us"] = rise.t_ready * 1e6
+        # wake-up at code 2.0 V, judged as the wakeup row judges; with BANK = 1 bank B joins at the first
+        # counted decision above (or the time-out), so the climb and its peak are bank A's
+        tag = "_b1" if bank else ""
+        rise = wake_climb(loop, bank=bank)
+        starts = measure.regulation_cycles(rise.phi1_rises, 1 / model.F_CLK)
+        t_wake, _ = measure.wake_time(rise.t, rise.vout, starts, 0.0)
+        out[f"wakeup{tag}"] = t_wake * 1e6
+        out[f"t_ready{tag}_us"] = rise.t_ready * 1e6
+        if bank:
+            out["t_join_b1_us"] = rise.t_join * 1e6
+
+    # the load envelope: the largest load that each code holds within -4 %, in each mode (uA)
+    for bank in (0, 1):
+        for k in range(8):
+            out[f"load_max_b{bank}_c{k}"] = load_envelope(loop, k, bank) * 1e6
 
     # offset spread and noise at code 2.2 V
     noise = run_deck("model_noise", env, ["pair_current_ua", "t_int_ns", "id_0mv", "id_1mv"])
@@ -316,12 +370,7 @@ def agreement() -> dict[str, float]:
     loop = loop_blocks(env, [CODE_WAKE], out)
     model_vavg = set_point(loop, CODE_WAKE)
     out["model_vavg"] = model_vavg
-    rise = wake_climb(loop)
-    trip = loop.trips[CODE_WAKE]
-    sag = model.droop(model.I_LOAD + trip / loop.r_load, loop.c_out)
-    step = model.transfer(trip, loop.vdd, loop.pump, loop.c_out)
-    cycle = (step / sag + 1) / model.F_CLK
-    t_stop = PD_FALL + MACRO_MARGIN * (rise.t_ready + (measure.MIN_CYCLES + 1) * cycle) + 0.2e-6
+    t_stop = macro_window(loop, CODE_WAKE, 0, model.I_LOAD)
     out["macro_tstop_us"] = t_stop * 1e6
     run_deck("model_macro", env, [], {"tstop": t_stop})
     try:
@@ -335,7 +384,31 @@ def agreement() -> dict[str, float]:
     return out
 
 
-BENCHES = {"fit": fit, "agreement": agreement}
+def bank() -> dict[str, float]:
+    """Bench `modelbank`: the whole macro at BANK = 1, code 2.2 V and the second bank's design load, READY plus
+    the cycles that the set point's window needs; its mean output, and the model's agreement with it."""
+    env = environment()
+    out: dict[str, float] = {}
+    loop = loop_blocks(env, [CODE_TOP], out)
+    model_vavg = mean_output(loop, CODE_TOP, 1, BANK_LOAD)
+    out["model_trip_b1"] = trip_at(loop, CODE_TOP, BANK_LOAD)
+    out["model_t_join_b1_us"] = wake_climb(loop, CODE_TOP, 1, BANK_LOAD).t_join * 1e6
+    out["model_vavg_b1"] = model_vavg
+    t_stop = macro_window(loop, CODE_TOP, 1, BANK_LOAD)
+    out["macro_tstop_us"] = t_stop * 1e6
+    run_deck("model_macro", env, [], {"code": CODE_TOP, "iload": BANK_LOAD, "bank": 1, "tstop": t_stop})
+    try:
+        vavg, t_ready, cycles = macro_set_point(os.path.join(env["SIGNOFF_DIR"], "model_macro.raw"), loop.vdd)
+    except measure.MeasureError as err:
+        raise BenchError(f"model_macro: {err}") from err
+    out["vavg_b1"] = vavg
+    out["transistor_t_ready_us"] = t_ready * 1e6
+    out["transistor_cycles"] = cycles
+    out["agreement_b1_mv"] = (model_vavg - vavg) * 1e3
+    return out
+
+
+BENCHES = {"fit": fit, "agreement": agreement, "bank": bank}
 
 
 def main(argv: list[str]) -> int:

@@ -258,6 +258,45 @@ def plot_idd(rows, spec_dir: str, png: str, source: str) -> None:
     _finish(fig, bx, png, source)
 
 
+# the load envelope's transistor points at code 2.2 V, slow: (row, its load in uA, its lower limit in V, BANK)
+ENVELOPE_POINTS = (("vout_2v2_2ua", 2.0, 2.112, 0), ("bank_vout_2v2_15ua", 15.0, 2.112, 1))
+
+
+def _value_at(rows, row: str, corner: str) -> float:
+    """A row's value at a corner, whatever its `at` (a row that stands at one point of each corner)."""
+    hits = [r for r in rows if r["row"] == row and r["where"].split()[0] == corner]
+    if len(hits) != 1:
+        raise MeasureError(f"values.csv has {len(hits)} values of row {row} at {corner}, not one")
+    return float(hits[0]["value"])
+
+
+def plot_load_envelope(rows, png: str, source: str) -> None:
+    """The model's load envelope: the largest load that each code holds within -4 % of its target, BANK = 0 and
+    1, at each corner, from the fitted pump and the divider's current (rows model_load_bB_cK); and the
+    transistors' points at code 2.2 V, slow: 2 uA at BANK = 0 (vout_2v2_2ua, the setpoint bench) and 15 uA at
+    BANK = 1 (bank_vout_2v2_15ua, the modelbank bench), filled where the cycle-averaged output held -4 %."""
+    fig, ax = plt.subplots(figsize=(6.0, 4.6), dpi=100)
+    targets = 1.5 + 0.1 * np.arange(8)
+    for corner in CORNERS:
+        for bank, style in ((0, "-o"), (1, "--s")):
+            loads = [value(rows, f"model_load_b{bank}_c{k}", corner) for k in range(8)]
+            ax.plot(targets, loads, style, color=COLOURS[corner], lw=1, ms=3,
+                    label=f"model, BANK = {bank}, {corner}")
+    for row, load, v_min, bank in ENVELOPE_POINTS:
+        vavg = _value_at(rows, row, "slow")
+        held = vavg >= v_min
+        ax.plot([2.2], [load], "D", ms=7, color=COLOURS["slow"], mfc=COLOURS["slow"] if held else "none", mew=1.5,
+                label=f"transistors, BANK = {bank}, slow: {load:g} uA, {vavg:.4f} V "
+                      f"({'held' if held else 'missed'} -4 %)")
+    ax.set_xlabel("target (V)")
+    ax.set_ylabel("largest load held within -4 % (uA)")
+    ax.set_xlim(1.45, 2.25)
+    ax.set_ylim(bottom=0)
+    ax.set_title("Load envelope: model by corner, transistors at code 2.2 V, slow", fontsize=9)
+    ax.legend(fontsize=6, ncol=2, loc="upper center", bbox_to_anchor=(0.5, -0.16))
+    _finish(fig, ax, png, source)
+
+
 def _figure(spec_dir: str, pattern: str, name: str) -> float:
     """A figure printed by a run's deck (run.log) or by its measure (post.log, beside it)."""
     log = _one(spec_dir, pattern)
@@ -288,8 +327,12 @@ def _one(spec_dir: str, pattern: str) -> str:
     return hits[0]
 
 
-def datasheet(spec_dir: str, out_dir: str, source: str) -> None:
+def datasheet(spec_dir: str, out_dir: str, source: str, bank_dir: str | None = None) -> None:
+    """The datasheet's plots from CI's run (spec_dir); bank_dir, the second bank's sweep (sweeps/bank.toml), adds
+    its rows (the 15 uA point of the load envelope)."""
     rows = read_values(spec_dir)
+    if bank_dir is not None:
+        rows = rows + read_values(bank_dir)
     vdd = corner_vdd()
     os.makedirs(out_dir, exist_ok=True)
     plot_setpoint(rows, model_setpoints(rows), os.path.join(out_dir, "ds_setpoint.png"), source)
@@ -297,14 +340,15 @@ def datasheet(spec_dir: str, out_dir: str, source: str) -> None:
     plot_ripple(rows, spec_dir, vdd, os.path.join(out_dir, "ds_ripple.png"), source)
     plot_mismatch(rows, spec_dir, os.path.join(out_dir, "ds_mismatch.png"), source)
     plot_idd(rows, spec_dir, os.path.join(out_dir, "ds_idd.png"), source)
+    plot_load_envelope(rows, os.path.join(out_dir, "ds_load_envelope.png"), source)
 
 
 def main(argv: list[str]) -> int:
     usage = ("usage: python3 -m tonpump.plot RAW PNG [TITLE]\n"
-             "       python3 -m tonpump.plot datasheet SPEC_DIR OUT_DIR SOURCE")
+             "       python3 -m tonpump.plot datasheet SPEC_DIR OUT_DIR SOURCE [BANK_SPEC_DIR]")
     try:
-        if len(argv) == 5 and argv[1] == "datasheet":
-            datasheet(argv[2], argv[3], argv[4])
+        if len(argv) in (5, 6) and argv[1] == "datasheet":
+            datasheet(argv[2], argv[3], argv[4], argv[5] if len(argv) == 6 else None)
             return 0
         if len(argv) < 3 or argv[1] == "datasheet":
             print(usage, file=sys.stderr)

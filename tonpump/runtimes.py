@@ -17,7 +17,7 @@ def run_seconds(folder, start_file):
     t1 = t0
     for dirpath, _dirs, files in os.walk(folder):
         for name in files:
-            t1 = max(t1, os.path.getmtime(os.path.join(dirpath, name)))
+            t1 = max(t1, os.lstat(os.path.join(dirpath, name)).st_mtime)  # a link's own time (d_cosim links the shared vvp)
     return t1 - t0
 
 

@@ -1,14 +1,15 @@
 // Sequencer case (second review, case 1): after READY, with the sequencer's clock gated off, a change of CODE
-// must still move SEL. Also: READY is a defined 1, and the sequencer's own clock has stopped. Self-checking: prints "PASS" or "FAIL: ..." lines; run by tests/test_seq.py.
+// must still move SEL. Also: READY is a defined 1, the sequencer's own clock has stopped, and BANKEN follows BANK
+// (bank B joined at the first ABOVE past a below). Self-checking: prints "PASS" or "FAIL: ..." lines; run by tests/test_seq.py.
 `timescale 1ns / 1ps
 module seq_code_change_tb;
-  logic clk = 0, pd = 0, above = 0;
+  logic clk = 0, pd = 0, above = 0, bank = 1;
   logic [2:0] code = 3'd0;
-  logic park, run, ready;
+  logic park, run, ready, banken;
   logic [7:0] sel;
   int errors = 0;
 
-  tonpump_seq dut (.clk, .pd, .above, .code, .park, .run, .sel, .ready);
+  tonpump_seq dut (.clk, .pd, .above, .code, .bank, .park, .run, .sel, .ready, .banken);
 
   always #50 clk = ~clk;  // 10 MHz
 
@@ -36,6 +37,10 @@ module seq_code_change_tb;
     code = 3'd3;
     #1;
     if (sel !== 8'b0000_1000) begin errors++; $display("FAIL: SEL %b after CODE changed to 3", sel); end
+    if (banken !== 1'b1) begin errors++; $display("FAIL: BANKEN %b with BANK high after READY", banken); end
+    bank = 0;
+    #1;
+    if (banken !== 1'b0) begin errors++; $display("FAIL: BANKEN %b after BANK fell, clock stopped", banken); end
     if (errors == 0) $display("PASS");
     $finish;
   end

@@ -23,23 +23,25 @@ stock OpenROAD flow. The datasheet is `doc/datasheet.md`. What is not met or not
              │       ┌──────────┐ P1,P2 ┌────────┐ PHI1,PHI2 ┌──────────────────┐ VOUT
              │ RUN ─►│ clkgen   ├──────►│ clkdrv ├──────────►│ pump, 5 stages   ├──┬──► switch gates
              │       │ non-ovl. │       └────────┘           │ 6 lv PMOS diodes │  │   (20 pF, 1 uA)
-             │ ┌────►│ EN latch ├─ CKC (+20 ns) ┐            │ 5 x 3 pF cmim    │  │
-             │ │     └──────────┘               ▼            └───────┬──────────┘  ├── reservoir 80 pF
-             │ │ ABOVE         ┌──────────────────┐          N1..N5  │ pumpsub:     │
-             │ └───────────────┤ comp  StrongARM  │◄─ REFF           │ 7 pnpMPA     │
-             │                 │ + SR latch       │◄─ TAP            │ (substrate)  │
-             │                 └──────────────────┘                                 │
-             │                 ┌──────────────────┐  STRTOP  ┌──────────────────┐   │
-             │     VREF 0.6 V ►│ dac  rhigh 4.4 M ├◄─────────┤ park  hv PMOS    │◄──┤
-             │       (10 pF)   │ 8-tap mux, REFF  │          │ VDD→VOUT, feed   │   │
-             │                 │ replica + mux    │          │ VOUT→STRTOP, hv  │   │
-             │                 └──────────────────┘          │ shifter on VOUT  │   │
-             │                         ▲ SEL[7:0]            └──────────────────┘   │
-             │                         │                          ▲ PARK            │
-             └────────────────────► seq (SystemVerilog, d_cosim) ─┘ ◄─ PD, CODE[2:0], ABOVE
-                                     ─► PARK, RUN, SEL[7:0], READY
+             │ ┌────►│ EN flop  │P1B,P2B┌────────┐PHI1B,PHI2B│ 5 x 3 pF cmim    │  │
+ BANKEN ─────┼─┼────►│ BANK flop├──────►│ clkdrv ├──────────►│ pump B (BANK = 1)├──┤
+ (from seq)  │ │     └──────────┘       └────────┘           └───────┬──────────┘  ├── reservoir 80 pF
+             │ │          └─ CKC (+20 ns) ┐                N1..N5  │ pumpsub      │
+             │ │ ABOVE         ┌──────────▼───────┐        (each bank): 6 pnpMPA  │
+             │ └───────────────┤ comp  StrongARM  │◄─ REFF                        │
+             │                 │ + SR latch       │◄─ TAP                         │
+             │                 └──────────────────┘                               │
+             │                 ┌──────────────────┐  STRTOP  ┌──────────────────┐ │
+             │     VREF 0.6 V ►│ dac  rhigh 4.4 M ├◄─────────┤ park  hv PMOS    │◄┤
+             │       (10 pF)   │ 8-tap mux, REFF  │          │ VDD→VOUT, feed   │ │
+             │                 │ replica + mux    │          │ VOUT→STRTOP, hv  │ │
+             │                 └──────────────────┘          │ shifter on VOUT  │ │
+             │                         ▲ SEL[7:0]            └──────────────────┘ │
+             │                         │                          ▲ PARK          │
+             └────────────────────► seq (SystemVerilog, d_cosim) ─┘ ◄─ PD, CODE[2:0], BANK, ABOVE
+                                     ─► PARK, RUN, SEL[7:0], READY, BANKEN (bank B joins at the first
+                                        decision above, or after 64 cycles)
 ```
-
 ## Results
 
 From the clean-clone `.ci/run` of commit 154da03 (2026-12-24): `signoff run signoff/tonpump.toml` ends SIGNOFF PASS, and

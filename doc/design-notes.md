@@ -237,6 +237,62 @@ with the dac_bottom_segment fault stopped at 19.87 us. The deck runs at reltol 5
 so the d_cosim path in ip/tonpump.spice broke in the model bench's own decks. The bench writes the top's text into
 its deck, as signoff does for its benches.
 
+## Second bank (BANK)
+
+**Wake-up peak with both banks from PD falling (R22).** As first built, with the pad BANK on clkgen's BANK
+flop, bank B pumped from the first cycle, and the bankwake deck at fast (PD high for its first microsecond, as the
+setpoint deck) peaked at 1.6271 V at code 1.5 V (vmax_wake's 1.575 V) and 2.2954 V at 2.2 V (2.31 V), with TAP
+lagging the ideal divider by 26.8 mV at the first decision past the target. The climb per cycle and its rate both
+double, and the overshoot is one cycle's climb plus the rate times TAP's lag. First attempt, less lag: on a copy of
+the tree without the 150 fF on TAP and REFF, the peaks fell to 1.5630 and 2.2419 V (lag -1.2 mV), and the mismatch
+deck with mismatch off kept the trip error within +0.36 to +0.87 mV at every code at typ and at codes 0, 3 and 7
+at slow and fast; but R8's hand-over case lost its margin: copy bp at slow gave -4.42 mV against +-2 mV
+(`signoff sim sweeps/handover.toml handover --corner slow` on the copy; +0.17 mV with the 150 fF, doc/sweeps.md),
+as on 4c31f8b. The 150 fF stays. Second attempt, the fix: bank B joins late. The sequencer takes BANK and gives
+BANKEN to clkgen's BANK flop: bank B joins at the first counted decision above the set point that follows one
+below, or after 64 cycles of RUN without one, since bank A alone can't reach 2.2 V at 15 uA at slow and gating
+on READY would deadlock there. The peak at fast is then bank A's climb: 1.5665 and 2.2532 V. At slow, code 2.2 V,
+bank A alone reaches its first decision above only about cycle 95, so the time-out joins bank B during the climb
+(cycle 66), and the peak is 2.2315 V.
+
+**A counter of its own for the time-out broke idd_pd.** With a second counter the sequencer grew by 40 cells,
+7 of them flops, and the powerdown deck at fast gave 1.042 uA against 1 uA (the cells 0.80 uA, 0.48 uA before).
+One 6-bit counter now serves both: it counts the time-out's cycles until bank B joins, stops at 0, and counts
+READY's 32 cycles from the decision above. The cells draw 0.64 uA and idd_pd is 0.868 uA, still over the plan's
+0.75 uA budget for the second bank (see the datasheet's power-down current).
+
+**BANKEN's first slack measured the wrong path.** The flow's first banken figure, 27.70 ns, came from the static
+BANK input's nominal 20 ns input delay and hid the path from the joined flop. The report now starts at the flops:
+46.87 ns at slow. clkgen alone at slow takes a rising BANK 1 ns before CLK falls and misses it at 0.5 ns, and a
+falling one is still taken 0.3 ns after CLK falls: the SDC asks BANKEN to arrive 2 ns before CLK falls.
+
+**The setpoint deck's second circuit had no BANK.** Its header, copied from the run's deck, holds only the
+parameters that a row's `at` sets, and the idd row sets the code alone, so the cells' BANK pin had no value. The
+deck now appends the bank parameter with ngspice's own `echo ... >> file` (a `shell echo ... >>` does not append:
+ngspice takes the redirection itself).
+
+**bankstep counted READY's own rise as a fall.** Its first ready_dips added READY-high and the time before the
+hold into one vector, 2 at READY's rise and 1 after it, so the step down read as a fall: ready_dips 1 with READY's
+lowest at 1.32 V (fast, VDD). The two are now OR-ed.
+
+**The cocotb bench's first BANK case failed on a stale reading.** bank_low_keeps_banken_low failed on the
+watch's first reading, which still held the previous case's BANKEN; readings from that instant are ignored.
+
+**BANK's whole-macro rows did not fit CI.** CI's last run took 125.3 CPU-minutes of simulation against 150, and
+the second bank's rows need ten whole-macro runs: the wake-up peak at two codes and three corners (1.3 to 5.3
+minutes each, the slowest at slow, code 2.2 V, where the time-out joins bank B late in a 10 us climb), the ripple
+run at fast (30 us, 8.4 minutes), the supply-current run at typ (22 us, 7.4), the BANK steps (15 us, 4.8) and
+15 uA at slow, where the pump runs nearly every cycle (24 us, 14.7), and power-down (2.9): about 58 CPU-minutes. On a BANK = 0 run the
+bank's idle devices alone cost about a fifth more (a 3 us cut at fast: 45.3 s with bank B, 37.5 s without, both
+under load from other runs); ngspice spends nearly all of a run in device evaluation (44 of 50 s), a 2 or 5 ns step
+bound instead of 1 ns gave the same time, KLU gave 10 %, and looser tolerances are not the way (the simulator
+settings below). The first cut shortened what it could (the BANK = 1 windows to their last 3 two-bank cycles, the
+fast peaks read from the ripple and bankstep runs), which still left about 45 minutes. The runs are a sweep of their
+own, `sweeps/bank.toml` (`make bank`, doc/sweeps.md), where bankwake gives the peaks at every corner; CI keeps the second bank's block rows (idlebank, the pump
+bench's two banks, clkgen_bank, the sequencer's BANK cases and BANKEN's slack) and the model's predictions in both
+modes; the power-down run with BANK = 1 (2.9 minutes, the same state as BANK = 0, since PD holds BANKEN low) went to
+the sweep too.
+
 ## Whole-macro decks and simulator settings
 
 **Nodes without capacitance.** The first whole-macro wakeup deck at typ regulated but stopped with 'Timestep too

@@ -38,6 +38,11 @@ skewed ones, not rows (the clock rows with the clock drivers before 67ffb9d, the
 1.08 V, wcs); phi_overlap 5.3 to 6.9 %; clkdrv_dead 2.28 to 2.46 ns; pump_subst_15 0.0002 / 0.005 %,
 pump_subst_22 0.024 / 0.025 %, pump_iout_22 15.4 / 13.5 uA (sf_lv / fs_lv).
 
+The second bank's phases (row clkgen_bank_phases, added to `sweeps/crossings.toml` with the bank): `signoff sim
+sweeps/crossings.toml clkgen_bank --corner K` at each of the five unskewed crossings, on the tree of the second
+bank's commit (clkgen as in 20d6ae2): 0 errors at ss_hot_lv, ff_hot_lv, ff_cold_hv, ss_wcs and ff_bcs. Not run
+with the rest of the configuration.
+
 ## PD entry (design review R7)
 
 `make pdentry` (`signoff run sweeps/pdentry.toml -j 8 --out build/sweeps/pdentry`) on the tree of commit 00626b1
@@ -100,6 +105,11 @@ What failed:
   (9.37 us, after the trips; signoff counts the run as failed). A 1 ns step limit on `.tran` passed the slow
   stall (a scratch copy run to 1.5 us); benches/handover.sp now has it. The sweep was not rerun whole with it:
   slow and typ were rerun alone (rows above), and fast on 4f8cc82 (the same figures as handover2's, within 0.01 mV).
+
+Without the 150 fF on TAP and REFF (design review R22's first attempt, a copy of the second bank's tree with
+the cap removed from the string subcircuit, not landed): `signoff sim sweeps/handover.toml handover --corner
+slow`, 26.2 min on one thread: a 0.98, b 0.38, ap -4.47, **bp -4.42** mV (row handover_trip_bp missed). The cap
+stays (design notes, Second bank).
 
 ## Power-up (design review R10)
 
@@ -180,3 +190,13 @@ CKC stays at the CLK level and neither pump phase is left high, so nothing is st
 its load and is still falling at the end. READY stays high, since only PD clears it: the datasheet asks for CLK to
 run while PD is low. The sweep's rows are stretch rows except clkstop_ready_first, and the droop rows are the
 finding it records.
+
+## BANK = 1 wake-up from a settled power-down (design review R24)
+
+`signoff sim signoff/tonpump.toml bankwake --corner fast --at code=0 --at iload=1e-6 --at bank=1 --at settled=1`,
+on the second bank's tree: the deck starts from the state of a long power-down (the string discharged, REFF at
+VREF) instead of PD high for 1 us from the operating point. VOUT peaks at 1.6174 V against vmax_wake's 1.575 V,
+1.05 us after PD falls, with TAP 47.0 mV behind the ideal divider at the first decision past the target (22.4 mV
+behind, peak 1.5665 V, from the rows' start). Bank B had not joined by the run's end (8.5 us): the peak is bank
+A's climb alone, as with BANK = 0, so R24's repair (PARK released a counted number of cycles before RUN) serves
+both modes. Every vmax_wake row, both modes, is judged from the setpoint deck's start until then.
