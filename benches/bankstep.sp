@@ -67,12 +67,14 @@ echo "bursts_wake = $&bursts_wake"
 echo "bursts_one = $&bursts_one"
 echo "bursts_two = $&bursts_two"
 meas tran vmax_w max v(vout) from=1u to=$&tdown_c
-meas tran vmax_ready max v(vout) from=$&t_ready
-meas tran vmin_ready min v(vout) from=$&t_ready
+meas tran vmax_r max v(vout) from=$&t_ready
+meas tran vmin_r min v(vout) from=$&t_ready
 if (t_ready < tdown_c) & (bursts_wake > 0.5) & (bursts_one > 0.5) & (bursts_one_b < 0.5) & (bursts_two > 0.5)
   let vmax_wake = vmax_w
   echo "vmax_wake = $&vmax_wake"
+  let vmax_ready = vmax_r
   echo "vmax_ready = $&vmax_ready"
+  let vmin_ready = vmin_r
   echo "vmin_ready = $&vmin_ready"
 else
   echo "bankstep: READY after BANK fell, or bank B idle in the wake-up or after BANK rose, or bank A not alone between the steps: no figures"
