@@ -2,11 +2,13 @@
 
 tonpump is a regulated Dickson charge-pump hard macro for IHP SG13G2 (ihp-sg13g2 0.3.0). From a 1.08 to 1.32 V
 supply it makes a boosted gate voltage of 1.5 to 2.2 V, in eight 0.1 V codes, for the NMOS power switches of an
-accelerator tile, at under 25 uA while regulating and under 1 uA in power-down. Regulation is by skipping: a
-clocked StrongARM comparator lets a five-stage pump run only in the cycles after it has found the divided output
-below the 0.6 V reference. A SystemVerilog sequencer, acting in the transistor decks through ngspice's d_cosim,
-parks the output in power-down and raises READY 32 cycles after the comparator first finds the output above its
-set point, once it has found it below.
+accelerator tile, at under 25 uA while regulating and under 1 uA in power-down, with one flying-capacitor bank or,
+for tiles with more switch-gate leakage, two (BANK = 1: 15 uA held at code 2.2 V at slow). Regulation is by
+skipping: a clocked StrongARM comparator lets a five-stage pump run only in the cycles after it has found the
+divided output below the 0.6 V reference. A SystemVerilog sequencer, acting in the transistor decks through
+ngspice's d_cosim, parks the output in power-down and raises READY 32 cycles after the comparator first finds the
+output above its set point, once it has found it below; with BANK = 1 it lets the second bank join at that
+decision.
 
 Every block is a hand-written transistor circuit. The pump, its clock drivers and the park switch with its level
 shifter are drawn by one klayout.db script on the kit's PCells (`layout/tonpump_layout.py`), clean in DRC, matched
@@ -137,7 +139,8 @@ Both install the Python packages the project imports (numpy, matplotlib, pytest,
 layout script when the Python given as PYTHON_EXE has none) from PyPI when they are missing. `.ci/run` installs
 them too, runs `make test` and prints its own wall time. `make layout` draws the GDS alone (build/layout), `make
 layout-png` the PNGs in doc/. The sweeps too long for CI are make targets with their own configurations in
-`sweeps/`, their results in `doc/sweeps.md`: `make crossings` (each block's shortest bench at the crossings
+`sweeps/`, their results in `doc/sweeps.md`: `make bank` (the second bank's 15 uA run at slow and the model's
+agreement with it), `make crossings` (each block's shortest bench at the crossings
 beyond the three corners), `make pdentry` (PD rising while regulating), `make handover` (the comparator's trip
 with the drivers switching and planted coupling), `make powerup` (VDD ramped with PD high), `make r11` (the
 mismatch spread decomposed), `make vref` (the trip point against VREF's source impedance), `make clkstop` (CLK

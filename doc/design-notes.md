@@ -237,6 +237,21 @@ with the dac_bottom_segment fault stopped at 19.87 us. The deck runs at reltol 5
 so the d_cosim path in ip/tonpump.spice broke in the model bench's own decks. The bench writes the top's text into
 its deck, as signoff does for its benches.
 
+**Load envelope in the second bank's mode.** Repeating the envelope at the trip of the load it had found flipped
+between the load-line case and the regulating case (typ, code 1.5 V, BANK = 1). The mean output falls steadily
+with the load, so the envelope now halves on it. The first form of the trip's shift with the load also moved the
+decision level by the tap's lag times the droop rate, 22.8 mV at 15 uA, slow, and left the model 16.7 mV under the
+transistors there (modelbank, before the fix); while the loop regulates the output's mean slope is nil, and only
+the half-droop term stays (-1.60 mV in the sweep `sweeps/bank.toml`).
+
+**The model's BANK = 1 peaks were not reliable.** With the lag each two-bank step was followed by a second
+transfer in the model, which put regulation peaks of 1.624 V at fast, code 1.5 V, where the transistors show none
+such; the model prints no peak, and bankwake's transistor rows judge it.
+
+**The pump bench's settling claim.** Its two-pass deck said the unbroken pass settles within 0.03 % by 2 us; against
+the earlier 5 to 9 us window at slow, iout_22 reads 0.15 % low (10.751 against 10.767 uA). The comment says so; the
+rows' margins are far wider, but pump_iout_bank_2v2_slow's is 2 % (21.45 against 21 uA).
+
 ## Second bank (BANK)
 
 **Wake-up peak with both banks from PD falling (R22).** As first built, with the pad BANK on clkgen's BANK
@@ -278,20 +293,22 @@ lowest at 1.32 V (fast, VDD). The two are now OR-ed.
 **The cocotb bench's first BANK case failed on a stale reading.** bank_low_keeps_banken_low failed on the
 watch's first reading, which still held the previous case's BANKEN; readings from that instant are ignored.
 
-**BANK's whole-macro rows did not fit CI.** CI's last run took 125.3 CPU-minutes of simulation against 150, and
-the second bank's rows need ten whole-macro runs: the wake-up peak at two codes and three corners (1.3 to 5.3
-minutes each, the slowest at slow, code 2.2 V, where the time-out joins bank B late in a 10 us climb), the ripple
-run at fast (30 us, 8.4 minutes), the supply-current run at typ (22 us, 7.4), the BANK steps (15 us, 4.8) and
-15 uA at slow, where the pump runs nearly every cycle (24 us, 14.7), and power-down (2.9): about 58 CPU-minutes. On a BANK = 0 run the
-bank's idle devices alone cost about a fifth more (a 3 us cut at fast: 45.3 s with bank B, 37.5 s without, both
-under load from other runs); ngspice spends nearly all of a run in device evaluation (44 of 50 s), a 2 or 5 ns step
-bound instead of 1 ns gave the same time, KLU gave 10 %, and looser tolerances are not the way (the simulator
-settings below). The first cut shortened what it could (the BANK = 1 windows to their last 3 two-bank cycles, the
-fast peaks read from the ripple and bankstep runs), which still left about 45 minutes. The runs are a sweep of their
-own, `sweeps/bank.toml` (`make bank`, doc/sweeps.md), where bankwake gives the peaks at every corner; CI keeps the second bank's block rows (idlebank, the pump
-bench's two banks, clkgen_bank, the sequencer's BANK cases and BANKEN's slack) and the model's predictions in both
-modes; the power-down run with BANK = 1 (2.9 minutes, the same state as BANK = 0, since PD holds BANKEN low) went to
-the sweep too.
+**bankstep's meas carried its figure's name.** `meas tran vmax_ready ...` printed "vmax_ready = ..." on its own,
+beside the guarded echo, so the row read two values (2.250397 and 2.2504 V in the sweep) and would have read one
+where the guard refused to print. The meas results are now named apart from the figures.
+
+**BANK's whole-macro rows and CI's budget.** The second bank's rows need ten whole-macro runs: the wake-up peak
+at two codes and three corners, the ripple run at fast, the supply-current run at typ, the BANK steps, 15 uA at
+slow, where the pump runs nearly every cycle, and power-down. Timed one by one beside the helpers' runs, they
+looked like about 58 CPU-minutes on top of CI's last 125.3, and a 3 us cut at fast took 45.3 s with bank B idle and
+37.5 s without it (also under load); ngspice spends nearly all of a run in device evaluation (44 of 50 s), a 2 or
+5 ns step bound instead of 1 ns gave the same time, KLU gave 10 %, and looser tolerances are not the way (the
+simulator settings below). So the first cut put all ten in a sweep. On a quiet machine the numbers were smaller:
+the sweep took 50.7 CPU-minutes, and the clean-clone CI without them 103.9 (longest run 8.5 minutes), where the
+125.3 of the run before had shared the machine with a PD-entry sweep. The rows went back into CI, the fast peaks
+read from the ripple and bankstep runs (design review R20: BANK's ripple and peak from one run), about 33
+CPU-minutes; the 15 uA run at slow (12.1 minutes) stays a sweep, `sweeps/bank.toml` (`make bank`), since with it
+CI would stand at about 149 of its 150.
 
 ## Whole-macro decks and simulator settings
 
@@ -381,3 +398,10 @@ cycles, is unchanged (1.52176 V there).
 
 **Supply voltage in the mismatch deck.** A first version of the deck failed every measure, since v(vdd), which the
 thresholds use, was not saved, and the run printed no vtrip. The deck saves it.
+
+**The set-point window with BANK = 1.** A window of all whole cycles after READY, at least 3 (as much charge as
+BANK = 0's 6), failed its settling test in both BANK = 1 runs: the halves differed by 6.61 mV at fast, code 1.5 V,
+and 3.10 mV at typ, code 2.0 V. Bank B joins at the first decision above, about when READY's count starts, and the
+cycle average creeps up over the first two-bank cycles (1.5242, 1.5309, 1.5307 V at fast; 2.0148, 2.0176, 2.0182 V
+at typ). With BANK = 1 the window is the run's last 3 whole cycles after READY, tested by its halves like every
+window, and the runs end one cycle later (30 and 22 us).

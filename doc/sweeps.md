@@ -200,3 +200,32 @@ VREF) instead of PD high for 1 us from the operating point. VOUT peaks at 1.6174
 behind, peak 1.5665 V, from the rows' start). Bank B had not joined by the run's end (8.5 us): the peak is bank
 A's climb alone, as with BANK = 0, so R24's repair (PARK released a counted number of cycles before RUN) serves
 both modes. Every vmax_wake row, both modes, is judged from the setpoint deck's start until then.
+
+## Second bank (BANK = 1)
+
+`signoff run sweeps/bank.toml --out build/sweeps/bank` (`make bank`), on commit 0f1a704, when the configuration
+held all ten of the second bank's whole-macro runs: SIGNOFF PASS, 9 of 9 rows met, 11 runs, 50.7 CPU-minutes of
+simulation (the longest, modelbank, 12.1 minutes). Since then every row here but the last two is judged in CI
+(signoff/tonpump.toml, the fast peaks read from the ripple and bankstep runs), and `sweeps/bank.toml` holds the
+15 uA run alone (design notes, Second bank). The decks are CI's; the pump, its drivers and the park block
+extracted.
+
+| row | limit | typ | slow | fast |
+|---|---|---|---|---|
+| vmax_wake_1v5_bank (V) | <= 1.575 | 1.5506 | 1.5302 | 1.5665 |
+| vmax_wake_2v2_bank (V) | <= 2.31 | 2.2258 | 2.2316 | 2.2532 |
+| ripple_1v5_bank (mV) | <= 100 | - | - | 65.45 |
+| idd_bank (uA, without the cells) | <= 25 | 10.476 | - | - |
+| idd_pd_bank (uA) | <= 1 | - | - | 0.8682 |
+| bankstep_vmax (V) | <= 2.31 | - | - | 2.2504 |
+| bankstep_ready (falls) | 0 | - | - | 0 |
+| bank_vout_2v2_15ua (V) | >= 2.112 | - | 2.1971 | - |
+| model_agreement_b1 (mV) | -20 to 20 | - | -1.60 | - |
+
+Printed beside the rows: the ripple run's cycle-averaged output 1.5308 V and READY 5.15 us after t = 0 (fast,
+code 1.5 V); the supply-current run's 2.0183 V and READY 8.55 us (typ, code 2.0 V); at 15 uA, slow, READY 20.25 us
+after PD falls, bank B joining on the time-out 6.55 us after it (the model), the model's 2.1955 V against the
+transistors' 2.1971 V. What failed: nothing. bankstep printed vmax_ready twice in this run (2.250397 from its meas
+line, 2.2504 from its guarded echo: the meas result carried the figure's name, so it would have printed even where
+the guard refused); commit 2e5abe1 renamed it, and `signoff sim sweeps/bank.toml bankstep --corner fast --at code=7
+--at iload=1e-6` on that commit gave vmax_ready 2.2504 V and no fall of READY, each printed once (both rows met).
