@@ -109,7 +109,7 @@ crossings: rtl layout
 	signoff run sweeps/crossings.toml --out build/sweeps/crossings
 pdentry: rtl layout
 	signoff run sweeps/pdentry.toml --out build/sweeps/pdentry
-# the second bank's 15 uA run (BANK = 1, slow, code 2.2 V) and the model's agreement with it
+# the second bank's whole-macro rows (BANK = 1): wake-up peaks, ripple, supply current, BANK steps, 15 uA at slow
 bank: rtl layout
 	signoff run sweeps/bank.toml --out build/sweeps/bank
 # design review R11: the mismatch row's spread decomposed, 30 seeds each at typ

@@ -1,5 +1,5 @@
 tonpump bankstep: the whole macro waking up at code 2.2 V, 1 uA, BANK = 1, then BANK stepped 1 to 0 and back
-* Figures: vmax_wake (V), the largest VOUT from PD falling until BANK first falls (row vmax_wake_2v2_bank_fast);
+* Figures: vmax_wake (V), the largest VOUT from PD falling until BANK first falls (printed; the row is bankwake's);
 * vmax_ready and vmin_ready (V), the largest and the lowest VOUT from READY's first rise to the end; ready_dips,
 * READY's falls below half VDD after its first rise, and ready_min (V), its lowest there; t_ready_us; bursts_wake,
 * bursts_one and bursts_two: PHI1B rises from PD falling to BANK falling, PHI1 rises between the steps (with no

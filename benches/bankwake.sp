@@ -1,7 +1,6 @@
 tonpump bankwake: the whole macro's wake-up peak from PD falling with BANK = 1, to a little after bank B's first burst
-* Rows: vmax_wake_1v5_bank and vmax_wake_2v2_bank at slow and typ (vmax_wake, V: the largest VOUT from PD
-* falling); at fast the same figure comes from the ripple row's run (setpoint deck, code 1.5 V) and from bankstep
-* (code 2.2 V), each a wake-up at BANK = 1 (design review R20: BANK's ripple and peak from one run).
+* Rows (sweeps/bank.toml): vmax_wake_1v5_bank and vmax_wake_2v2_bank at every corner (vmax_wake, V: the largest
+* VOUT from PD falling).
 * Printed too: t_peak_us and t_join_us (bank B's first PHI1B rise), both after PD falls, t_last_pump_us (the
 * last PHI1 rise, after t = 0) and tap_lag_mv.
 *

@@ -139,8 +139,8 @@ Both install the Python packages the project imports (numpy, matplotlib, pytest,
 layout script when the Python given as PYTHON_EXE has none) from PyPI when they are missing. `.ci/run` installs
 them too, runs `make test` and prints its own wall time. `make layout` draws the GDS alone (build/layout), `make
 layout-png` the PNGs in doc/. The sweeps too long for CI are make targets with their own configurations in
-`sweeps/`, their results in `doc/sweeps.md`: `make bank` (the second bank's 15 uA run at slow and the model's
-agreement with it), `make crossings` (each block's shortest bench at the crossings
+`sweeps/`, their results in `doc/sweeps.md`: `make bank` (the second bank's ten whole-macro runs: the wake-up peaks,
+ripple, supply current, BANK steps, power-down, and 15 uA at slow with the model's agreement), `make crossings` (each block's shortest bench at the crossings
 beyond the three corners), `make pdentry` (PD rising while regulating), `make handover` (the comparator's trip
 with the drivers switching and planted coupling), `make powerup` (VDD ramped with PD high), `make r11` (the
 mismatch spread decomposed), `make vref` (the trip point against VREF's source impedance), `make clkstop` (CLK

@@ -299,16 +299,18 @@ where the guard refused to print. The meas results are now named apart from the 
 
 **BANK's whole-macro rows and CI's budget.** The second bank's rows need ten whole-macro runs: the wake-up peak
 at two codes and three corners, the ripple run at fast, the supply-current run at typ, the BANK steps, 15 uA at
-slow, where the pump runs nearly every cycle, and power-down. Timed one by one beside the helpers' runs, they
-looked like about 58 CPU-minutes on top of CI's last 125.3, and a 3 us cut at fast took 45.3 s with bank B idle and
-37.5 s without it (also under load); ngspice spends nearly all of a run in device evaluation (44 of 50 s), a 2 or
-5 ns step bound instead of 1 ns gave the same time, KLU gave 10 %, and looser tolerances are not the way (the
-simulator settings below). So the first cut put all ten in a sweep. On a quiet machine the numbers were smaller:
-the sweep took 50.7 CPU-minutes, and the clean-clone CI without them 103.9 (longest run 8.5 minutes), where the
-125.3 of the run before had shared the machine with a PD-entry sweep. The rows went back into CI, the fast peaks
-read from the ripple and bankstep runs (design review R20: BANK's ripple and peak from one run), about 33
-CPU-minutes; the 15 uA run at slow (12.1 minutes) stays a sweep, `sweeps/bank.toml` (`make bank`), since with it
-CI would stand at about 149 of its 150.
+slow, where the pump runs nearly every cycle, and power-down: 50.7 CPU-minutes in their own sweep (doc/sweeps.md).
+ngspice spends nearly all of a run in device evaluation (44 of 50 s on a 3 us cut at fast), a 2 or 5 ns step bound
+instead of 1 ns gave the same time, KLU gave 10 %, and looser tolerances are not the way (the simulator settings
+below); bank B's idle devices cost every BANK = 0 run too (a 3 us cut at fast: 45.3 s with them, 37.5 s without,
+both beside other runs). The clean-clone CI with the ten runs in the sweep took 103.9 CPU-minutes (commit 2e5abe1,
+17 min 19 s wall). With nine of them moved into CI, the fast peaks read from the ripple and bankstep runs (design
+review R20: BANK's ripple and peak from one run) and the 15 uA run left in the sweep, the next clean-clone CI took
+171.4 (commit ea166f4, 27 min 41 s): the nine added about 33 minutes, and with all eight cores busy for longer the
+same benches ran about a quarter slower (wakeup 14.9 to 19.6 minutes, mismatch 11.6 to 14.9, model 5.7 to 7.0).
+The ten runs stay a sweep, `sweeps/bank.toml` (`make bank`); CI keeps the second bank's block rows (idlebank, the
+pump bench's two banks, clkgen_bank, the sequencer's BANK cases and BANKEN's slack) and the model's predictions
+in both modes.
 
 ## Whole-macro decks and simulator settings
 

@@ -203,12 +203,11 @@ both modes. Every vmax_wake row, both modes, is judged from the setpoint deck's 
 
 ## Second bank (BANK = 1)
 
-`signoff run sweeps/bank.toml --out build/sweeps/bank` (`make bank`), on commit 0f1a704, when the configuration
-held all ten of the second bank's whole-macro runs: SIGNOFF PASS, 9 of 9 rows met, 11 runs, 50.7 CPU-minutes of
-simulation (the longest, modelbank, 12.1 minutes). Since then every row here but the last two is judged in CI
-(signoff/tonpump.toml, the fast peaks read from the ripple and bankstep runs), and `sweeps/bank.toml` holds the
-15 uA run alone (design notes, Second bank). The decks are CI's; the pump, its drivers and the park block
-extracted.
+`signoff run sweeps/bank.toml --out build/sweeps/bank` (`make bank`), on commit 0f1a704: SIGNOFF PASS, 9 of 9 rows
+met, 11 runs, 50.7 CPU-minutes of simulation (the longest, modelbank, 12.1 minutes). The second bank's
+whole-macro rows, which CI's budget does not hold (design notes, Second bank). The decks are CI's; the pump, its
+drivers and the park block extracted. The clean-clone CI of commit ea166f4, which judged all but the last two rows
+in CI, gave the same values for them.
 
 | row | limit | typ | slow | fast |
 |---|---|---|---|---|
