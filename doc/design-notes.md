@@ -378,6 +378,20 @@ with "no such vector" for v(xdut.xdac.t0): making the divider's string one subci
 xdut.xdac.xmain.t0 to t7, and the deck still read the old names. Fix: the new names in `benches/pdentry.sp`; the
 rerun passed. The stress bench reads them under the new names too.
 
+**ngspice's OpenMP threads and CI's CPU-minutes.** The clean-clone CI of commit 403b3fb (this machine, 8
+cores) ended SIGNOFF PASS on every configuration but failed its own run-time gate: 191.4 CPU-minutes of
+simulation (limit 150), faults 5.4 (limit 5), longest run 15.2 minutes, 30 min 59 s wall, where the same tree's
+decks had taken 103.9 in the clean-clone CI of 2e5abe1 on the previous session's machine. The cause found: this
+ngspice is built with OpenMP and its spinit leaves num_threads at 2, so every run, also under `signoff sim`, uses
+two threads (user time twice the wall time), and CI's eight parallel runs put sixteen threads on eight cores. A
+4 us cut of the setpoint deck (typ, code 2.2 V) took 140.8 s alone with `set num_threads=1` in its .control and
+136.7 s with two threads, so the second thread buys nothing; eight copies at once took 2 min 38 s to 2 min 56 s each
+with one thread, and with two threads had not finished after 11 min 27 s. The fix, not yet made: `set
+num_threads=1` before `run` in every deck and command bench, then CI rerun. The same cut took 85.7 s on the tree of
+154da03 and 123.2 s on this tree (two runs each at once, same machine): the second bank's idle instances cost 9 %
+(a 4 us cut without them), clkgen's P1B/P2B copy (55 to 101 devices) most of the rest. KLU (`.option klu`) stopped
+the cut with 'Timestep too small' at VREF (1.15 us).
+
 ## Measurements
 
 **Sign and names of the pump bench's figures.** `iout` printed negative, since ngspice's i(V) is positive into the
