@@ -1,13 +1,13 @@
 tonpump design review
 =====================
 
-The reviews' findings (R1 to R7 on the plan, R8 to R13 on the first cut, case 1 of the second review of the
-plan, R14 to R19 on the drawn core, R20 and R23 on the revised plan; R21 and R22 concern the second bank, which is
-not built yet), each with its failing case, its severity, the fix or the reason for none, and the test or run that covers
-it with its result. Severity: *high*, a locked row of the specification fails; *medium*, a budget or an own row
-fails, or the design works only by luck; *low*, a figure is wrong in a comment or a document. A result names the
-run that made it: "CI" is the clean-clone ``.ci/run`` named in the README's results (commit 154da03), "CI 420be4b"
-the previous revision's, whose figures were not refreshed here unless the row says so.
+The reviews' findings (R1 to R7 on the plan, R8 to R13 on the first cut, case 1 of the second review of the plan,
+R14 to R19 on the drawn core, R20 to R23 on the revised plan and the second bank), each with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it with its result. Severity: *high*, a
+locked row of the specification fails; *medium*, a budget or an own row fails, or the design works only by luck;
+*low*, a figure is wrong in a comment or a document. A result names the run that made it: "CI" is the clean-clone
+``.ci/run`` named in the README's results (commit 154da03), "CI 420be4b" the previous revision's, whose figures were
+not refreshed here unless the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -198,13 +198,27 @@ the previous revision's, whose figures were not refreshed here unless the row sa
      - The second bank's idle nodes settle between VDD and VOUT over milliseconds; its first PHI1B edge may lift
        its input diode past the lv rating.
      - high
-     - Open: the second bank is not built yet (listed on ``signoff/pending``).
-     - To come with the bank: an operating point with BANK = 0 and VOUT held at 2.29 V, stepped to BANK = 1, bank
-       B's diodes' peak VGS and VDS as rows. Not run.
+     - None needed: the idle levels split VOUT - VDD over the five nodes (N1B to N5B 1.29 to 2.09 V at slow, 1.48 to
+       2.12 V at fast, VOUT held at 2.29 V), so the first edges stay under the rating.
+     - ``benches/idlebank.sp`` (clkgen, bank B's clkdrv, pump and pumpsub; the operating point with BANK = 0 and VOUT
+       at 2.29 V, then BANK to 1), rows idlebank_vgs, idlebank_vds (slow and fast) and idlebank_leak (fast). Clean-clone CI of
+       403b3fb (SIGNOFF PASS; the run failed only its own run-time gate, design notes): largest |VGS| = |VDS| 1.3802 V
+       at slow and 1.4735 V at fast (1.65 V); the idle bank's leakage from VOUT 10.08 nA at fast (budget 20 nA). The
+       idle levels above are from a run of the same bench on 0f1a704's tree.
    * - R22
      - Twice the climb rate with both banks would put the wake-up peak at ~1.581 and ~2.312 V at fast, over
        vmax_wake's 1.575 and 2.31 V.
      - high
-     - Open: the second bank is not built yet (listed on ``signoff/pending``). With one bank the peak is already
-       within 8 mV of the row at fast, code 1.5 V (R14's entry).
-     - To come with the bank: vmax_wake at BANK = 1, codes 0 and 7, every corner. Not run.
+     - Bank B joins late: the sequencer takes BANK and gives clkgen BANKEN, high from the first counted decision above
+       the set point that follows one below, or after 64 cycles of RUN without one (one bank can't reach 2.2 V at 15
+       uA at slow). As first built, with both banks from PD falling, the peaks at fast were 1.6271 and 2.2954 V. Less
+       lag at TAP was tried first: without the 150 fF on TAP and REFF the peaks fell to 1.5630 and 2.2419 V, but R8's
+       planted hand-over case missed at slow (-4.42 mV against +-2 mV), so the cap stays (design notes, doc/sweeps.md).
+     - ``benches/bankwake.sp``, rows vmax_wake_1v5_bank and vmax_wake_2v2_bank at every corner, from the locked
+       vmax_wake rows' start (PD high for 1 us), in ``sweeps/bank.toml`` (``make bank``, commit 0f1a704, SIGNOFF PASS, 9 of 9 rows; with nine of the
+       ten BANK = 1 whole-macro runs in it, CI took 171.4 CPU-minutes against 150, design notes): 1.5506 / 1.5302 / 1.5665 V at code
+       1.5 V and 2.2258 / 2.2316 / 2.2532 V at 2.2 V (typ / slow / fast). The sequencer's cocotb cases bank_joins_after_first_above,
+       bank_join_time_out, bank_low_keeps_banken_low, pd_clears_banken and banken_follows_bank_after_ready on the
+       RTL and the flow's netlist (rows sequencer_rtl, sequencer_gates), and BANKEN's slack at CLK falling less 2 ns
+       (row sequencer_banken). Clean-clone CI of 403b3fb: 14 of 14 cocotb cases pass on the RTL and on the netlist, BANKEN's slack 46.87 ns. From a settled power-down (R24's start) the peak is bank A's climb, 1.6174
+       V at fast, code 1.5 V (doc/sweeps.md), as with BANK = 0: R24's repair is due for both modes.

@@ -389,7 +389,7 @@ two threads (user time twice the wall time), and CI's eight parallel runs put si
 with one thread, and with two threads had not finished after 11 min 27 s. The fix, not yet made: `set
 num_threads=1` before `run` in every deck and command bench, then CI rerun. The same cut took 85.7 s on the tree of
 154da03 and 123.2 s on this tree (two runs each at once, same machine): the second bank's idle instances cost 9 %
-(a 4 us cut without them), clkgen's P1B/P2B copy (55 to 101 devices) most of the rest. KLU (`.option klu`) stopped
+(a 4 us cut without them), clkgen's P1B/P2B copy (55 to 101 devices) is the likely rest, not timed apart. KLU (`.option klu`) stopped
 the cut with 'Timestep too small' at VREF (1.15 us).
 
 ## Measurements
