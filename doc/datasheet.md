@@ -6,14 +6,19 @@ Dickson pump of diode-connected lv PMOS with 3 pF MIM flying capacitors charges 
 StrongARM comparator compares the output, divided by an rhigh resistor string, with a 0.6 V reference once a
 cycle, and the pump runs in a cycle only when the last decision found the output low. In power-down an hv PMOS
 parks the output at the supply and the divider is opened at its top. A small synchronous sequencer releases the
-park switch on wake-up and raises READY once the output has settled.
+park switch on wake-up and raises READY once the output has settled. With BANK = 1 a second bank of the same
+pump and clock drivers, pump B, joins the first into the same output, as the README describes; every
+characteristic in this datasheet is for BANK = 0.
 
 ```
  CLK ──► clkgen ──P1,P2──► clkdrv ──PHI1,PHI2──► pump (5 stages) ──┬──► VOUT (switch gates)
-           ▲   └─ CKC ─► comp ◄── TAP ── dac (rhigh string) ◄──────┤◄── park (hv PMOS to VDD)
-           │              │ ▲                  ▲ SEL[7:0]           └── reservoir 80 pF
-           └── ABOVE ◄────┘ └── REFF ◄─ VREF   │
- PD, CODE[2:0] ──► seq ── PARK, RUN, SEL, READY
+         ▲ ▲ │ └─P1B,P2B─► clkdrv ─PHI1B,PHI2B─► pump B ───────────┤
+         │ │ │                                                      ├◄── park (hv PMOS to VDD)
+         │ │ └─ CKC ─► comp ◄── TAP ── dac (rhigh string) ◄─────────┤
+         │ │            │ ▲                  ▲ SEL[7:0]             └── reservoir 80 pF
+         │ └── ABOVE ◄──┘ └── REFF ◄─ VREF   │
+         └── BANKEN ◄───────────────┐        │
+ PD, CODE[2:0], BANK ──────────────► seq ── PARK, RUN, SEL, READY
 ```
 
 ## Pins
@@ -23,8 +28,9 @@ park switch on wake-up and raises READY once the output has settled.
 | VDD | supply | 1.08 to 1.32 V | every block, and the pump's input |
 | VSS | ground | 0 V | substrate and return |
 | CLK | input | VDD CMOS, 10 MHz, 50 % | pump and comparator clock; must run while PD is low, may run in power-down |
-| PD | input | VDD CMOS, asynchronous | 1: power-down (output parked at VDD, pump and comparator stopped) |
+| PD | input | VDD CMOS, asynchronous | 1: power-down (output parked at VDD, pump and comparator stopped); must be high while VDD ramps: the sequencer is cleared only by PD, it has no power-on reset |
 | CODE[2:0] | input | VDD CMOS, static | set point 1.5 V + 0.1 V x CODE; may change at any time, also after READY |
+| BANK | input | VDD CMOS, static | 0: one bank, as every characteristic in this datasheet; 1: the second bank joins as the README describes; must be driven, never left open (a floating input into the sequencer) |
 | VREF | analog input | 0.6 V | the loop's reference, decoupled inside by 10 pF; see its source requirement below |
 | VOUT | output | 1.5 to 2.2 V regulated; VDD in power-down | to the switch gates, 20 pF and 1 uA (2 uA held at slow) |
 | READY | output | VDD CMOS | 1: 32 clock cycles after the comparator's first decision above the set point that follows one below it, until PD |
@@ -237,8 +243,7 @@ clock gate is a kit nand3 whose enable is timed by the flow (row sequencer_gate_
 ## What the macro does not do
 
 - It has no trim. The set point is untrimmed at every corner, within +-4 %.
-- It has one flying-capacitor bank. A second, selectable bank for tiles with higher gate leakage is planned.
-- It does not regulate a load above 2 uA (the pump's headroom at slow is checked at 2 uA).
+- With BANK = 0 it does not regulate a load above 2 uA (the pump's headroom at slow is checked at 2 uA).
 - It does not monitor its own output: READY says that the sequence has run, not that VOUT is within limits.
 - VREF is not buffered inside the macro; it is decoupled by 10 pF there.
 - It does not stop safely on its own when CLK stops while PD is low (see CLK above).
