@@ -26,7 +26,7 @@ not refreshed here unless the row says so.
        transistors on the measured VDD in the powerdown and setpoint (code 2.0 V) decks.
      - ``benches/powerdown.sp``, row idd_pd (the cells in the macro run); ``benches/setpoint.sp`` at code 5, row idd,
        the cells in the deck's second circuit on the macro's CLK, PD, CODE and ABOVE (``idd_cells``). The cells are
-       the stock flow's netlist (``flow/``, no port buffers). CI: idd 10.14 uA at typ, code 2.0 V, the cells 0.024 uA of it; idd_pd 0.610 uA at fast, the cells 0.484 uA of it. cocotb case ``clock_stopped`` watches every
+       the stock flow's netlist (``flow/``, no port buffers). CI: idd 10.14 uA at typ, code 2.0 V, the cells 0.024 uA of it. Clean-clone CI of c245e8a: idd_pd 0.868 uA at fast, the cells 0.640 uA of it. cocotb case ``clock_stopped`` watches every
        flop's clock pin on the flow's netlist in PD and after READY (row sequencer_gates).
    * - R2
      - The loop's sign was not fixed at the block boundaries: a clkgen that pumps on ABOVE = 1 runs VOUT to its

@@ -62,7 +62,7 @@ them "met on the schematic". Every row per corner, with the model beside the tra
 | ripple | at most 100 mV | 34.2 mV | fast code=0 |
 | wakeup | at most 40 us | 7.8084 us | slow code=5 |
 | idd | at most 25 uA | 10.137 uA | typ code=5 |
-| idd_pd | at most 1 uA | 0.61026 uA | fast |
+| idd_pd | at most 1 uA | 0.86815 uA | fast (clean-clone CI of c245e8a) |
 | model_agreement | at least -20, at most 20 mV | -1.0172 mV | typ |
 | sequencer_rtl | at most 0 tests | 0 tests | typ |
 | sequencer_gates | at most 0 tests | 0 tests | typ |

@@ -97,7 +97,7 @@ and drivers.
 | ripple, peak to peak, code 2.2 V | 1 uA | at most 100 mV (stretch 50) | 20.4 / 20.4 mV | 12.9 / 13.5 mV | 29.9 / 28.5 mV |
 | wake-up, PD falling to within 2 % | code 2.0 V | at most 40 us | 7.21 / 7.00 us | 7.81 / 7.90 us | 6.91 / 6.70 us |
 | supply current, regulating | code 2.0 V, 1 uA | at most 25 uA | 10.14 uA (transistors) | - | - |
-| supply current, power-down | CLK running, no load | at most 1 uA | - | - | 0.610 uA (transistors) |
+| supply current, power-down | CLK running, no load | at most 1 uA | - | - | 0.868 uA (transistors; clean-clone CI of c245e8a) |
 | efficiency, load over supply power | code 2.2 V, 1 uA | stretch: at least 15 % | 17.21 % (transistors) | - | - |
 | trip noise at the output, rms | code 2.2 V | (own bound 5 mV) | 1.92 mV (model, an estimate from .noise) | 1.81 mV | 2.18 mV |
 
@@ -187,8 +187,8 @@ noise estimate, so its 3-sigma band is wider than the samples' and on the safe s
 
 The supply current is the mean over the set-point window, the whole regulation cycles after READY, of the macro
 run's VDD current, plus the sequencer's cells from their own run on the same CLK, PD, CODE and ABOVE, once their
-clock is gated (0.024 uA at typ). In power-down the cells draw 0.484 of the 0.610 uA at fast, 85 C (the powerdown
-bench, the cells in the macro run), with their clock gated off at its root.
+clock is gated (0.024 uA at typ). In power-down the cells draw 0.640 of the 0.868 uA at fast, 85 C (the powerdown
+bench, the cells in the macro run, clean-clone CI of c245e8a), with their clock gated off at its root.
 
 The clock drivers dominate: they charge the flying capacitors' bottom plates and the pump's input every cycle
 that the pump runs.
