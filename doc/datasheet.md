@@ -17,7 +17,7 @@ characteristic in this datasheet is for BANK = 0.
          │ │ └─ CKC ─► comp ◄── TAP ── dac (rhigh string) ◄─────────┤
          │ │            │ ▲                  ▲ SEL[7:0]             └── reservoir 80 pF
          │ └── ABOVE ◄──┘ └── REFF ◄─ VREF   │
-         └── BANKEN ◄───────────────┐        │
+         └── BANKEN ◄────────────────┐       │
  PD, CODE[2:0], BANK ──────────────► seq ── PARK, RUN, SEL, READY
 ```
 
